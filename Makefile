@@ -20,12 +20,26 @@ all: netlists logic
 # ------------------------------------------------------------------------------
 netlists: $(NETLISTS)
 
+# xschem exits 10 on schematics with bus pins once their symbol sits beside
+# them, while the netlist is complete, so the netlist itself is checked.
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	@rm -f $@
+	-xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(abspath $(@D)) -N $(@F) $<
-	@test -s $@
+	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || (rm -f $@; echo "netlist of $* is incomplete"; exit 1)
+
+# ------------------------------------------------------------------------------
+# Logic image for co-simulation
+# ------------------------------------------------------------------------------
+RTL := rtl/ashmap_sar.sv rtl/ashmap_decoder.sv rtl/ashmap_logic.sv rtl/ashmap_logic_cosim.sv
+
+logic: build/logic/ashmap_logic.vvp
+
+build/logic/ashmap_logic.vvp: $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s ashmap_logic_cosim -o $@ $(RTL)
 
 # ------------------------------------------------------------------------------
 # Benches, one at a time

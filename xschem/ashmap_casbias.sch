@@ -1,0 +1,76 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ashmap_casbias.sch  Master stack and wide-swing cascode bias} 0 -400 0 0 0.4 0.4 {}
+T {The master is an exact copy of one array stack at eight units: unit sources, an always-on switch and the cascode.
+Its diode loop closes from the cascode drain, so VB follows the range mirror current with the array's own drain voltage.
+VB reaches the array through a 500 ohm filter, outside the diode loop so that the loop keeps its single dominant pole.} 0 -350 0 0 0.25 0.25 {}
+C {iopin.sym} -400 -250 0 0 {name=p lab=VDD}
+C {iopin.sym} -400 -220 0 0 {name=p lab=VDDIO}
+C {iopin.sym} -400 -190 0 0 {name=p lab=VSS}
+C {ipin.sym} -400 -160 0 0 {name=p lab=IM}
+C {opin.sym} -300 -250 0 0 {name=p lab=VB}
+C {opin.sym} -300 -220 0 0 {name=p lab=VCAS}
+T {master stack} 0 -60 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MU[7:0] L=4 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=p lab=md}
+C {lab_pin.sym} -20 0 0 0 {name=p lab=IM}
+C {lab_pin.sym} 20 30 0 1 {name=p lab=VSS}
+C {lab_pin.sym} 20 0 0 1 {name=p lab=VSS}
+T {eight array units, each its own instance} 60 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=MSW L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -180 0 1 {name=p lab=ms}
+C {lab_pin.sym} -20 -150 0 0 {name=p lab=VDD}
+C {lab_pin.sym} 20 -120 0 1 {name=p lab=md}
+C {lab_pin.sym} 20 -150 0 1 {name=p lab=VSS}
+T {on-switch at the quad density, 1 um per unit} 60 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -300 0 0 {name=MC L=0.5 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 -330 0 1 {name=p lab=IM}
+C {lab_pin.sym} -20 -300 0 0 {name=p lab=VCAS}
+C {lab_pin.sym} 20 -270 0 1 {name=p lab=ms}
+C {lab_pin.sym} 20 -300 0 1 {name=p lab=VSS}
+T {cascode of a thermometer cell, 5 um per unit} 60 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 -200 0 0 {name=RF W=1 L=1.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 -230 0 0 {name=p lab=IM}
+C {lab_pin.sym} 300 -170 0 0 {name=p lab=VB}
+C {lab_pin.sym} 280 -200 0 0 {name=p lab=VSS}
+T {filter into the VB line, tau about 20 ns with its gate load} 340 -210 0 0 0.2 0.2 {}
+T {VCAS branch} 600 -60 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MBI L=4 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 1 {name=p lab=pb}
+C {lab_pin.sym} 580 0 0 0 {name=p lab=IM}
+C {lab_pin.sym} 620 30 0 1 {name=p lab=VSS}
+C {lab_pin.sym} 620 0 0 1 {name=p lab=VSS}
+T {one unit sets the branch current, none without VDD} 660 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -300 0 0 {name=MPD L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 -270 0 1 {name=p lab=pb}
+C {lab_pin.sym} 580 -300 0 0 {name=p lab=pb}
+C {lab_pin.sym} 620 -330 0 1 {name=p lab=VDDIO}
+C {lab_pin.sym} 620 -300 0 1 {name=p lab=VDDIO}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -300 0 0 {name=MPO L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 920 -270 0 1 {name=p lab=VCAS}
+C {lab_pin.sym} 880 -300 0 0 {name=p lab=pb}
+C {lab_pin.sym} 920 -330 0 1 {name=p lab=VDDIO}
+C {lab_pin.sym} 920 -300 0 1 {name=p lab=VDDIO}
+T {thick-oxide mirror from VDDIO} 960 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -150 0 0 {name=MCD L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 920 -180 0 1 {name=p lab=VCAS}
+C {lab_pin.sym} 880 -150 0 0 {name=p lab=VCAS}
+C {lab_pin.sym} 920 -120 0 1 {name=p lab=vx}
+C {lab_pin.sym} 920 -150 0 1 {name=p lab=VSS}
+T {cascode replica at one unit, same density} 960 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=MXD[1:0] L=4 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 1 {name=p lab=vx}
+C {lab_pin.sym} 880 0 0 0 {name=p lab=vx}
+C {lab_pin.sym} 920 30 0 1 {name=p lab=VSS}
+C {lab_pin.sym} 920 0 0 1 {name=p lab=VSS}
+T {low-VT diode puts vx near 0.5 V, about VDSAT + 0.2 V of a unit} 960 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -150 0 0 {name=MCL L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 -120 0 1 {name=p lab=VSS}
+C {lab_pin.sym} 1180 -150 0 0 {name=p lab=VDD}
+C {lab_pin.sym} 1220 -180 0 1 {name=p lab=VCAS}
+C {lab_pin.sym} 1220 -150 0 1 {name=p lab=VCAS}
+T {clamp, conducts once VCAS passes VDD + |VTP|} 1260 -130 0 0 0.2 0.2 {}

@@ -1,0 +1,42 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -120 -20 120 -20 {}
+L 4 -120 180 120 180 {}
+L 4 -120 -20 -120 180 {}
+L 4 120 -20 120 180 {}
+B 5 -142.5 -2.5 -137.5 2.5 {name=B dir=in}
+L 4 -140 0 -120 0 {}
+T {B} -115 -6 0 0 0.2 0.2 {}
+B 5 -142.5 17.5 -137.5 22.5 {name=S dir=in}
+L 4 -140 20 -120 20 {}
+T {S} -115 14 0 0 0.2 0.2 {}
+B 5 -142.5 37.5 -137.5 42.5 {name=CLK1 dir=in}
+L 4 -140 40 -120 40 {}
+T {CLK1} -115 34 0 0 0.2 0.2 {}
+B 5 -142.5 57.5 -137.5 62.5 {name=CLK2 dir=in}
+L 4 -140 60 -120 60 {}
+T {CLK2} -115 54 0 0 0.2 0.2 {}
+B 5 -142.5 77.5 -137.5 82.5 {name=L dir=in}
+L 4 -140 80 -120 80 {}
+T {L} -115 74 0 0 0.2 0.2 {}
+B 5 -142.5 97.5 -137.5 102.5 {name=LB dir=in}
+L 4 -140 100 -120 100 {}
+T {LB} -115 94 0 0 0.2 0.2 {}
+B 5 -142.5 117.5 -137.5 122.5 {name=G[7:0] dir=0]:out}
+L 4 -140 120 -120 120 {}
+T {G[7:0]} -115 114 0 0 0.2 0.2 {}
+B 5 -142.5 137.5 -137.5 142.5 {name=VDD dir=inout}
+L 4 -140 140 -120 140 {}
+T {VDD} -115 134 0 0 0.2 0.2 {}
+B 5 -142.5 157.5 -137.5 162.5 {name=VSS dir=inout}
+L 4 -140 160 -120 160 {}
+T {VSS} -115 154 0 0 0.2 0.2 {}
+T {@symname} -60 190 0 0 0.25 0.25 {}
+T {@name} -60 -40 0 0 0.25 0.25 {}
