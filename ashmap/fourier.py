@@ -22,7 +22,7 @@ def _interpolate(times, values, instant):
 
 def window(times, values, start, stop):
     """The record cut to [start, stop], with the end points interpolated."""
-    slack = 1e-9 * (stop - start)
+    slack = max(1e-9 * (stop - start), 1e-15)
     if start < times[0] - slack or stop > times[-1] + slack or stop <= start:
         raise RecordError(f"window {start:.4g} to {stop:.4g} s lies outside the record {times[0]:.4g} to {times[-1]:.4g} s")
     start, stop = max(start, times[0]), min(stop, times[-1])

@@ -14,8 +14,9 @@ from .records import RecordError, waveform
 # ------------------------------------------------------------------------------
 # Timing shared with the decks
 # ------------------------------------------------------------------------------
-# The decks start every LO phase at tstart and write the differential pin
-# current from then on. Windows are whole data periods of four LO periods.
+# The decks hold the LO until LO_START, so that the bias chain settles from the
+# operating point, where the logic's outputs are still low, to the reset code.
+# Windows count LO periods from LO_START.
 FLO = 433.92e6
 TLO = 1 / FLO
 TONE = FLO / 32
@@ -23,15 +24,16 @@ TONE_PERIOD = 32 * TLO
 IDEAL_SIDEBAND_UNITS = 75.45
 UNIT = {0: 16.129e-6, 1: 64.516e-6}
 
+LO_START = {"fund": 0.5e-6, "image": 0.5e-6, "whole": 18e-6}
 FUND_WINDOWS = ((6, 10), (16, 20))
 IMAGE_SETTLE = 8
-WHOLE_START_US = 18.0
 WHOLE_SETTLE = 8
 
 
 def fund(times, values):
-    orthogonal = fourier.amplitude(times, values, FLO, FUND_WINDOWS[0][0] * TLO, FUND_WINDOWS[0][1] * TLO)
-    diagonal = fourier.amplitude(times, values, FLO, FUND_WINDOWS[1][0] * TLO, FUND_WINDOWS[1][1] * TLO)
+    start = LO_START["fund"]
+    orthogonal = fourier.amplitude(times, values, FLO, start + FUND_WINDOWS[0][0] * TLO, start + FUND_WINDOWS[0][1] * TLO)
+    diagonal = fourier.amplitude(times, values, FLO, start + FUND_WINDOWS[1][0] * TLO, start + FUND_WINDOWS[1][1] * TLO)
     return {"ratio_db": fourier.db(orthogonal / diagonal),
             "orthogonal_ma": orthogonal * 1e3,
             "diagonal_ma": diagonal * 1e3}
@@ -45,12 +47,12 @@ def sidebands(times, values, start):
 
 
 def image(times, values):
-    wanted, unwanted = sidebands(times, values, IMAGE_SETTLE * TLO)
+    wanted, unwanted = sidebands(times, values, LO_START["image"] + IMAGE_SETTLE * TLO)
     return {"image_dbc": fourier.db(unwanted / wanted), "wanted_ma": wanted * 1e3}
 
 
 def whole(times, values, range_select):
-    start = WHOLE_START_US * 1e-6 + WHOLE_SETTLE * TLO
+    start = LO_START["whole"] + WHOLE_SETTLE * TLO
     wanted, unwanted = sidebands(times, values, start)
     ideal = IDEAL_SIDEBAND_UNITS * UNIT[range_select]
     return {"sideband_err_db": abs(fourier.db(wanted / ideal)),

@@ -3,7 +3,7 @@
 * ==============================================================================
 * Include
 * ==============================================================================
-.include ../spice/ashmapbias.spice
+
 .include common/static.sp
 
 * ==============================================================================
@@ -21,6 +21,7 @@
 * ==============================================================================
 .control
 set num_threads=1
+option klu
 
 * Loop state lives in the const plot, because each analysis opens a new plot.
 op
@@ -55,7 +56,7 @@ while weight ge 1
   op
   set oplot = $curplot
   setplot const
-  let irep = -{$oplot}.i(vsense_s)
+  let irep = {$oplot}.i(vsense_s)
   if irep lt target
     let result = trial
   end

@@ -11,12 +11,14 @@
 * ==============================================================================
 * Parameters
 * ==============================================================================
-* (62,0) until the word change at 7 LO periods, then (31,31). The Fourier
-* windows, 6 to 10 and 16 to 20 LO periods, are those of ashmap.post, and the
-* run stops just after 20 LO periods (46.09 ns).
+* The LO holds still for the first 0.5 us, while the bias chain settles from
+* the operating point, where the logic's outputs are still low, to the reset
+* code. Then (62,0) until the word change at 7 LO periods, then (31,31). The
+* Fourier windows, 6 to 10 and 16 to 20 LO periods after the LO starts, are
+* those of ashmap.post, and the run stops just after 20 LO periods.
 .param range  = 0
-.param tstart = 0
-.param tword  = {7*tlo}
+.param tstart = 0.5u
+.param tword  = {tstart+7*tlo}
 
 * ==============================================================================
 * Forces
@@ -52,7 +54,7 @@ vwb0 wb0 0 0
 set num_threads=1
 option klu
 save vsense_p#branch vsense_n#branch
-tran 50p 46.2n
+tran 50p 546.2n 0 10n
 let idiff = i(vsense_n) - i(vsense_p)
 wrdata fund.txt idiff
 .endc

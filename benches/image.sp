@@ -12,11 +12,13 @@
 * ==============================================================================
 * Parameters
 * ==============================================================================
-* Tone of radius 43, I = cos and Q = sin, words changing on the falling edges
-* of CLK_D. The Fourier window is one tone period from 8 LO periods, as in
-* ashmap.post, and the run stops just after 40 LO periods (92.18 ns).
+* The LO holds still for the first 0.5 us, while the bias chain settles from
+* the operating point, where the logic's outputs are still low, to the reset
+* code. Then a tone of radius 43, I = cos and Q = sin, with words changing on
+* the falling edges of CLK_D. The Fourier window is one tone period from 8 LO
+* periods after the LO starts, as in ashmap.post.
 .param range  = 0
-.param tstart = 0
+.param tstart = 0.5u
 
 * ==============================================================================
 * Forces
@@ -34,7 +36,7 @@ cref    iref_ext 0 2p
 set num_threads=1
 option klu
 save vsense_p#branch vsense_n#branch
-tran 50p 92.3n
+tran 50p 592.3n 0 10n
 let idiff = i(vsense_n) - i(vsense_p)
 wrdata image.txt idiff
 .endc

@@ -13,9 +13,9 @@
 * Parameters
 * ==============================================================================
 * The image bench's tone at the high range, averaged over one tone period from
-* 8 LO periods (18.44 to 92.18 ns).
+* 8 LO periods after the LO starts at 0.5 us (518.44 to 592.18 ns).
 .param range  = 1
-.param tstart = 0
+.param tstart = 0.5u
 
 * ==============================================================================
 * Forces
@@ -33,11 +33,11 @@ cref    iref_ext 0 2p
 set num_threads=1
 option klu
 save vdd#branch vddio#branch vdd vddio
-tran 50p 92.3n
+tran 50p 592.3n 0 10n
 let supply = -(i(vdd) * v(vdd) + i(vddio) * v(vddio))
 let core = -i(vdd) * v(vdd)
-meas tran pdc avg supply from=18.436n to=92.18n
-meas tran pcore avg core from=18.436n to=92.18n
+meas tran pdc avg supply from=518.436n to=592.18n
+meas tran pcore avg core from=518.436n to=592.18n
 let pdc_mw = pdc * 1000
 let pcore_mw = pcore * 1000
 echo "pdc_mw = $&pdc_mw"

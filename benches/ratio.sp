@@ -3,7 +3,7 @@
 * ==============================================================================
 * Include
 * ==============================================================================
-.include ../spice/ashmapbias.spice
+
 .include common/static.sp
 
 * ==============================================================================
@@ -22,6 +22,7 @@
 * ==============================================================================
 .control
 set num_threads=1
+option klu
 op
 let low = -(i(vsense_p) + i(vsense_n))
 let vsup = v(vdd)

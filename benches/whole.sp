@@ -40,8 +40,8 @@ tran 50p 18.0925u 0 10n
 meas tran vsup find v(vdd) at=17.99u
 meas tran vdone find v(trim_done) at=17.99u
 meas tran vsat find v(trim_sat) at=17.99u
-let done_before_lo = round(vdone / vsup)
-let sat = round(vsat / vsup)
+let done_before_lo = floor(vdone / vsup + 0.5)
+let sat = floor(vsat / vsup + 0.5)
 echo "done_before_lo = $&done_before_lo"
 echo "sat = $&sat"
 let idiff = i(vsense_n) - i(vsense_p)

@@ -10,10 +10,11 @@ from ashmap import post
 from ashmap.records import RecordError, waveform
 
 
-def write_record(path, function, stop, count=20000):
-    rows = []
+def write_record(path, function, stop, count=20000, start=None):
+    start = stop - 60 * post.TLO if start is None else start
+    rows = ["0 0"]
     for n in range(count + 1):
-        t = stop * n / count
+        t = start + (stop - start) * n / count
         rows.append(f"{t:.9e} {function(t):.9e}")
     path.write_text("\n".join(rows) + "\n")
 
@@ -25,7 +26,7 @@ def tone_current(wanted, image):
 
 def test_image_figure_of_a_known_record(tmp_path):
     record = tmp_path / "image.txt"
-    write_record(record, tone_current(1e-3, 1e-5), (post.IMAGE_SETTLE + 32) * post.TLO)
+    write_record(record, tone_current(1e-3, 1e-5), post.LO_START["image"] + (post.IMAGE_SETTLE + 32) * post.TLO)
     figures = post.image(*waveform(record))
     assert figures["image_dbc"] == pytest.approx(-40.0, abs=0.01)
     assert figures["wanted_ma"] == pytest.approx(1.0, rel=1e-3)
@@ -33,22 +34,22 @@ def test_image_figure_of_a_known_record(tmp_path):
 
 def test_image_figure_sees_the_sidebands_swapped(tmp_path):
     record = tmp_path / "image.txt"
-    write_record(record, tone_current(1e-5, 1e-3), (post.IMAGE_SETTLE + 32) * post.TLO)
+    write_record(record, tone_current(1e-5, 1e-3), post.LO_START["image"] + (post.IMAGE_SETTLE + 32) * post.TLO)
     assert post.image(*waveform(record))["image_dbc"] == pytest.approx(40.0, abs=0.01)
 
 
 def test_fund_ratio_of_a_known_record(tmp_path):
     record = tmp_path / "fund.txt"
-    step = post.FUND_WINDOWS[0][1] * post.TLO
+    step = post.LO_START["fund"] + post.FUND_WINDOWS[0][1] * post.TLO
     write_record(record, lambda t: (2.0 if t < step else 1.0) * math.sin(2 * math.pi * post.FLO * t),
-                 post.FUND_WINDOWS[1][1] * post.TLO)
+                 post.LO_START["fund"] + post.FUND_WINDOWS[1][1] * post.TLO, count=20000)
     assert post.fund(*waveform(record))["ratio_db"] == pytest.approx(20 * math.log10(2.0), abs=0.01)
 
 
 def test_whole_error_is_a_magnitude_in_both_directions(tmp_path):
     ideal = post.IDEAL_SIDEBAND_UNITS * post.UNIT[0]
-    stop = post.WHOLE_START_US * 1e-6 + (post.WHOLE_SETTLE + 32) * post.TLO
-    start = post.WHOLE_START_US * 1e-6
+    stop = post.LO_START["whole"] + (post.WHOLE_SETTLE + 32) * post.TLO
+    start = post.LO_START["whole"]
     for scale in (0.5, 2.0):
         record = tmp_path / f"whole{scale}.txt"
         low = post.FLO - post.TONE

@@ -1,5 +1,5 @@
 * ==============================================================================
-* static.sp  Top with the LO held and the pins forced by the bench
+* static.sp  Current chain and array with every cell bit at zero
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
@@ -7,7 +7,6 @@
 * ------------------------------------------------------------------------------
 .param code   = 12
 .param half   = 1
-.param rload  = {range > 0.5 ? 12 : 50}
 .param iu     = {range > 0.5 ? 64.516e-6 : 16.129e-6}
 
 * ------------------------------------------------------------------------------
@@ -17,20 +16,13 @@ vdd    vdd    0 {vdd}
 vddio  vddio  0 {vddio}
 
 * ------------------------------------------------------------------------------
-* Held LO, data clock and cell bits
+* Trim code, range and cell gates
 * ------------------------------------------------------------------------------
-* Every bit is 0, so each half cell splits its current between the legs and the
-* sum of the pin currents is the whole array.
-vlo_i   lo_i   0 {vdd}
-vlo_ib  lo_ib  0 0
-vlo_q   lo_q   0 0
-vlo_qb  lo_qb  0 {vdd}
-vclk_d  clk_d  0 0
-vbits   bits   0 0
-
-* ------------------------------------------------------------------------------
-* Trim code, range and comparator controls
-* ------------------------------------------------------------------------------
+* With the LO held, a zero bit turns on P1 and N1 of each half cell and nothing
+* else, whatever the word's sign, so the cell logic is left out and its static
+* outputs come from the rails through a driver's resistance. Each half cell
+* then splits its current between the legs, and the summed pin current is the
+* whole array.
 vtrim4  trim4  0 {vdd*floor(code/16)}
 vtrim3  trim3  0 {vdd*(floor(code/8)-2*floor(code/16))}
 vtrim2  trim2  0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -38,8 +30,8 @@ vtrim1  trim1  0 {vdd*(floor(code/2)-2*floor(code/4))}
 vtrim0  trim0  0 {vdd*(code-2*floor(code/2))}
 vhalf   trim_half 0 {vdd*half}
 vrange  range  0 {range > 0.5 ? vdd : 0}
-vs_hold s_hold 0 {vdd}
-vcmp    cmp_clk 0 0
+von     on_s   0 {vdd}
+ron     on_s   on 1k
 
 * ------------------------------------------------------------------------------
 * Loads
@@ -56,8 +48,14 @@ rbal_n   vddio_n vddio 0.1
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
-xdut vdd 0 vddio outp outn lo_i lo_ib lo_q lo_qb clk_d
-+ bits bits bits bits bits bits bits bits bits bits bits
-+ bits bits bits bits bits bits bits bits bits bits bits
-+ trim4 trim3 trim2 trim1 trim0 trim_half range s_hold cmp_clk cmp_out iref_ext
-+ ashmapbias
+xref    vdd 0 iref ashmap_ref
+xtrim   vdd 0 iref it trim4 trim3 trim2 trim1 trim0 trim_half ashmap_trimdac
+xbias   vdd vddio 0 im vb vcas ashmap_casbias
+xcore   vdd 0 outp outn vb vcas it im range iref_ext
++ 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on
++ 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on
++ ashmap_core
+xbin_a  0 outp outn vb vcas 0 0 0 0 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on ashmap_binary
+xbin_b  0 outp outn vb vcas 0 0 0 0 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on ashmap_binary
+cw_vb   vb 0 150f
+cw_vcas vcas 0 100f

@@ -1,0 +1,136 @@
+.. ==============================================================================
+.. failures.rst  Design failures met, with cause and fix
+.. ==============================================================================
+
+2. Design failures
+==================
+
+Each failure below was met in simulation on the schematic. The cause and the
+fix are given for each, grouped by block.
+
+2.1 Array and bias
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - VB 1.03 V and VCAS 2.09 V at the high range, above the 2.0 V clamp
+       level.
+     - Unit sources of W = 8 um and L = 4 um ran at 0.45 V of overdrive, and
+       cascodes of 2.5 um per unit added their own.
+     - Units of W = 24 um, cascodes of 5 um per unit, and a low-VT diode for
+       the cascode source level (VCAS 1.55 V low, 1.82 V high at tt).
+   * - IT sat at 0.32 V, no headroom for the trim DAC.
+     - Low-VT range mirror units of W/L = 2 needed 1.48 V of VSG.
+     - Units of W = 44 um and L = 2 um (IT near 0.99 V at tt).
+   * - The full scale of a running bench read 18 % low and crept upward.
+     - The co-simulated logic's outputs are low at the operating point, so
+       the chain starts at code 0 and the 110 pF VB line settles for hundreds
+       of nanoseconds after reset.
+     - The LO holds still for the first 0.5 us of every running bench.
+
+2.2 Reference and trim DAC
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Amplifier offset of up to 7 mV at ss_cold and ff_hot.
+     - A single stage drove the gate line, which swings 0.35 to 0.93 V over
+       the corners against a fixed load diode.
+     - A second stage into a diode-connected mirror unit, with the first
+       stage's output at the load diode's voltage (offset under 0.3 mV).
+   * - Pair tail left with 0.10 to 0.12 V at ss_cold.
+     - Narrow pair and a tap too high on VEB.
+     - Pair of W = 80 um and L = 4 um, tap at 7/24 (0.187 V of tail at
+       ss_cold).
+   * - Start-up took 4.4 us at tt with -2 mV of skew.
+     - The kick stopped where the start-up comparator balanced, and the
+       amplifier output then crept through the compensation capacitor.
+     - The kick acts on the amplifier output through an inverter.
+   * - Kick and release oscillated at tt and ss_cold.
+     - The kick device was too strong.
+     - A weak kick device of W = 0.42 um and L = 8 um.
+   * - Phase margin 46 to 52 degrees and 6.5 dB of gain margin.
+     - The gate-line pole sat near 7 MHz.
+     - A full mirror unit as the second stage's load and a four times wider
+       second stage (69 to 74 degrees).
+   * - Start-up comparator chattered at ss_cold with +2 mV of skew.
+     - A 2:1 mirror of unequal narrow devices and 38 mV of margin.
+     - Three equal devices for the 2:1 ratio, and 26 resistor units on the
+       sense copy.
+   * - Half LSB at 0.31 to 0.42 LSB, code 31 about 0.3 LSB low.
+     - Narrow sub-unit sources lost current to the narrow-width effect.
+     - Series stacks of full-width units, now about 10 % short (still open,
+       listed in signoff/pending).
+   * - Tian's loop gain read 89 degrees of margin at tt.
+     - The probe current entered the formula with the wrong sign.
+     - Sign corrected; the loop gain falls to -60 dB at high frequency.
+
+2.3 Comparator
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Hold switch of 127 kohm at ss_cold.
+     - A standard nfet with its source at VDD/2.
+     - A low-VT switch, widened to W = 6 um so that chain noise sampled
+       through it stays small.
+   * - Upper clamp could not conduct at ss_cold.
+     - Standard pfet detector with 1.1 V across it against a 1.17 V VTH.
+     - Low-VT PMOS detector and replica.
+   * - Clamp leakage into S of 60 nA at tt and 4 uA at ff_hot.
+     - A plain follower needs five decades of current within 0.35 V.
+     - Detector-plus-mirror clamps with output gates resting beyond S and
+       L = 2 um detectors (1 to 6 nA).
+   * - 70 nA of hysteresis.
+     - A NAND latch loaded the StrongARM outputs unequally with its state.
+     - Inverters, then a NOR latch.
+   * - 48 nA in one mismatch sample at ss_cold.
+     - The preamplifier tail had 80 mV and a gain of 3.4.
+     - Weak-inversion pair of W = 16 um and L = 2 um with 59 kohm loads
+       (18 nA).
+   * - 165 nA error at the high range.
+     - The replica current was read with S away from the trip level.
+     - The replica is read at the end of the last trial's hold.
+
+2.4 Benches and tools
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A 55 ns transient of the whole array ran for over 18 minutes.
+     - ngspice limits the step to the print step when no maximum is given,
+       and a 2 ps print step forced 27,000 points.
+     - A 50 ps print step with an explicit maximum, and KLU (3 times faster
+       on the array).
+   * - Figures lost after the second analysis of a deck.
+     - Each analysis opens a new plot, and vectors made with let stay in the
+       old one.
+     - Loop state is kept in the const plot.
+   * - A long PWL of the trim burst failed to parse.
+     - ngspice rejects the line once its parameters are expanded.
+     - The burst gates free-running pulses with a window in the bench's
+       source.
+   * - xschem exits 10 on schematics with bus pins once their symbol sits
+       beside them.
+     - The netlist is complete, but the exit code reports a pin check.
+     - The Makefile checks the netlist's .subckt and .ends lines instead.
