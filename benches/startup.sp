@@ -8,6 +8,13 @@
 * Models and the cells ashmap_ref and ashmap_trimdac come from signoff.
 
 * ------------------------------------------------------------------------------
+* Options
+* ------------------------------------------------------------------------------
+* The settling band is 1 %, so the solver's own tolerance is held ten times
+* tighter than the default, as in the comparator's bench.
+.option reltol=1e-4
+
+* ------------------------------------------------------------------------------
 * Parameters
 * ------------------------------------------------------------------------------
 .param tramp = 1u

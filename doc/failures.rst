@@ -126,6 +126,10 @@ fix are given for each, grouped by block.
      - Each analysis opens a new plot, and vectors made with let stay in the
        old one.
      - Loop state is kept in the const plot.
+   * - Start-up read 12 us at tt and ff_hot, the end of the run.
+     - At the default tolerance the settled current ripples across the 1 %
+       band, so its last crossing came at the end.
+     - The start-up bench holds reltol at 1e-4 (2.5 us at tt).
    * - A long PWL of the trim burst failed to parse.
      - ngspice rejects the line once its parameters are expanded.
      - The burst gates free-running pulses with a window in the bench's
