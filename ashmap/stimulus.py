@@ -7,8 +7,8 @@ import math
 import sys
 from pathlib import Path
 
-FLO = 433.92e6
-TLO = 1 / FLO
+from .post import TLO
+
 SAMPLES = 8
 RADIUS = 43
 EDGE = 50e-12
