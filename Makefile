@@ -11,7 +11,7 @@ PYTHON     ?= python3
 LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic test clean bench-%
+.PHONY: all netlists logic test clean bench-% crossed-%
 
 all: netlists logic
 
@@ -46,6 +46,10 @@ build/logic/ashmap_logic.vvp: $(RTL)
 # ------------------------------------------------------------------------------
 bench-%: all
 	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# Crossed corners, run by hand and recorded in the design failures document
+crossed-%: all
+	signoff sim signoff/crossed/ashmapbias_crossed.toml $* --out build/signoff/crossed-$*
 
 # ------------------------------------------------------------------------------
 # Tests
