@@ -20,15 +20,36 @@ all: netlists logic
 # ------------------------------------------------------------------------------
 netlists: $(NETLISTS)
 
-# xschem exits 10 on schematics with bus pins once their symbol sits beside
-# them, while the netlist is complete, so the netlist itself is checked.
+# xschem exits 10 after any netlist error, and also on a schematic with bus
+# pins once its symbol sits beside it, where it misreads every bus bit as a pin
+# of the wrong direction while the netlist is complete. That one error is let
+# through. A symbol that xschem cannot find gives exit 0, a "Symbol not found"
+# line in the log and a MISSING comment in place of the instance, so the log
+# and the netlist are both read.
+BUS_PIN_ERROR := ^Error: Symbol [^ ]*\.sym: Unmatched subcircuit schematic pin direction: [A-Za-z0-9_]+\[[0-9]+\](,[A-Za-z0-9_]+\[[0-9]+\])*$$
+
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
-	@rm -f $@
-	-xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	@rm -f $@ $(@:.spice=.log) $(@:.spice=.out) $(@:.spice=.err)
+	@status=0; \
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) -l $(abspath $(@:.spice=.log)) \
 	    --tcl 'set top_is_subckt 1; set undo_type memory' \
-	    -o $(abspath $(@D)) -N $(@F) $<
-	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || (rm -f $@; echo "netlist of $* is incomplete"; exit 1)
+	    -o $(abspath $(@D)) -N $(@F) $< </dev/null >$(@:.spice=.out) 2>&1 || status=$$?; \
+	cat $(@:.spice=.log) $(@:.spice=.out) 2>/dev/null | grep -E 'rror|not found|MISSING' \
+	    | grep -v -E '$(BUS_PIN_ERROR)' >$(@:.spice=.err); \
+	fail=""; \
+	if [ $$status -ne 0 ] && [ $$status -ne 10 ]; then fail="xschem exit $$status"; fi; \
+	if [ $$status -eq 10 ] && ! { [ -f xschem/$*.sym ] && grep -q -E '$(BUS_PIN_ERROR)' $(@:.spice=.log); }; then \
+	    fail="xschem exit 10 without the bus-pin error"; fi; \
+	if [ -s $(@:.spice=.err) ]; then fail="xschem errors"; fi; \
+	if [ ! -f $@ ]; then fail="no netlist"; \
+	elif grep -q 'IS MISSING' $@; then fail="missing instance"; \
+	elif ! grep -q '^\.subckt $* ' $@ || ! grep -q '^\.ends' $@; then fail="incomplete netlist"; fi; \
+	if [ -n "$$fail" ]; then \
+	    echo "netlist of $* failed: $$fail"; cat $(@:.spice=.err); grep 'IS MISSING' $@ 2>/dev/null; \
+	    rm -f $@; exit 1; \
+	fi; \
+	rm -f $(@:.spice=.err)
 
 # ------------------------------------------------------------------------------
 # Logic image for co-simulation
