@@ -33,7 +33,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@rm -f $@ $(@:.spice=.log) $(@:.spice=.out) $(@:.spice=.err)
 	@status=0; \
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -l $(abspath $(@:.spice=.log)) \
-	    --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(abspath xschem)' \
 	    -o $(abspath $(@D)) -N $(@F) $< </dev/null >$(@:.spice=.out) 2>&1 || status=$$?; \
 	cat $(@:.spice=.log) $(@:.spice=.out) 2>/dev/null | grep -E 'rror|not found|MISSING' \
 	    | grep -v -E '$(BUS_PIN_ERROR)' >$(@:.spice=.err); \

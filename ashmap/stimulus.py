@@ -7,11 +7,17 @@ import math
 import sys
 from pathlib import Path
 
-from .post import TLO
+from .lo import TLO
 
 SAMPLES = 8
 RADIUS = 43
 EDGE = 50e-12
+
+# CLK_D falls 7/8 of an LO period after LO_I's first rise, and the decoder
+# moves its bits about 100 ps later.
+CLK_D_FALL = 11 / 8
+DECODER_DELAY = 100e-12
+STATIC_WORDS = (62, 0)
 
 
 def tone_words(radius=RADIUS, samples=SAMPLES):
@@ -48,10 +54,65 @@ def pwl_sources(words, name, index, start):
     return lines
 
 
-def deck_text(name, lo_start):
-    words = tone_words()
-    start = lo_start + 3 * TLO
-    text = [f"* {name}  Word sources of a tone at LO/32",
+def decode(word):
+    """Cell bits (thermometer 9 to 3, then binary 2 to 0) and sign of a word."""
+    magnitude = abs(word)
+    if magnitude > 63:
+        raise ValueError(f"word {word} exceeds the magnitude of 63")
+    high = magnitude >> 3
+    thermometer = [1 if high > level else 0 for level in range(6, -1, -1)]
+    binary = [(magnitude >> bit) & 1 for bit in (2, 1, 0)]
+    return thermometer + binary, 1 if word < 0 else 0
+
+
+def bit_sources(words, lo_start, static=STATIC_WORDS):
+    """PWL sources of the decoded bits and signs, named d_a9 to d_bs.
+
+    The bits hold the static words until one data period before the tone
+    starts, then take the last tone sample, so that the tone's repeat is
+    seamless. Each change comes on a falling edge of CLK_D plus the decoder's
+    delay, and the first tone sample reaches the array 4.5 LO periods after
+    lo_start.
+    """
+    period = 4 * TLO
+    start = lo_start + CLK_D_FALL * TLO + DECODER_DELAY
+    lines = []
+    for index, name in ((0, "a"), (1, "b")):
+        held = decode(static[index])
+        levels = [decode(pair[index]) for pair in words]
+        signals = [(f"{name}{9 - bit}", lambda level, bit=bit: level[0][bit]) for bit in range(10)]
+        signals.append((f"{name}s", lambda level: level[1]))
+        for node, pick in signals:
+            last = pick(levels[-1])
+            points = [f"0 {{vdd*{pick(held)}}}",
+                      f"{start - period:.6e} {{vdd*{pick(held)}}} {start - period + EDGE:.6e} {{vdd*{last}}}"]
+            for sample, level in enumerate(levels):
+                change = start + sample * period
+                before = pick(levels[sample - 1])
+                points.append(f"{change:.6e} {{vdd*{before}}} {change + EDGE:.6e} {{vdd*{pick(level)}}}")
+            points.append(f"{start + len(levels) * period:.6e} {{vdd*{last}}}")
+            lines.append(f"vd_{node} d_{node} 0 pwl({' '.join(points)}) r={start:.6e}")
+    return lines
+
+
+def bits_text(name, lo_start, samples=SAMPLES):
+    words = tone_words(samples=samples)
+    text = [f"* {name}  Decoded bit sources of a tone at LO/{4 * samples}",
+            f"* Written by python3 -m ashmap.stimulus --bits with the LO starting at {lo_start * 1e6:g} us;",
+            "* edit that module, not this file.",
+            f"* Static words {STATIC_WORDS} while the LO is held, then (I+Q, Q-I) per data period:",
+            f"* {', '.join(f'({a},{b})' for a, b in words)}",
+            ""]
+    text += bit_sources(words, lo_start)
+    return "\n".join(text) + "\n"
+
+
+def deck_text(name, lo_start, samples=SAMPLES):
+    """Word sources for the co-simulated decoder, which registers a word on
+    CLK_D's rising edge, so each word changes on the falling edge before."""
+    words = tone_words(samples=samples)
+    start = lo_start + (CLK_D_FALL - 4) * TLO
+    text = [f"* {name}  Word sources of a tone at LO/{4 * samples}",
             f"* Written by python3 -m ashmap.stimulus with the LO starting at {lo_start * 1e6:g} us;",
             "* edit that module, not this file.",
             f"* Words (I+Q, Q-I) per data period: {', '.join(f'({a},{b})' for a, b in words)}",
@@ -65,8 +126,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="ashmap.stimulus")
     parser.add_argument("output", type=Path)
     parser.add_argument("--lo-start-us", type=float, default=0.0)
+    parser.add_argument("--bits", action="store_true", help="decoded bits in place of words")
+    parser.add_argument("--samples", type=int, default=SAMPLES, help="words a tone period")
     args = parser.parse_args(argv)
-    args.output.write_text(deck_text(args.output.name, args.lo_start_us * 1e-6))
+    writer = bits_text if args.bits else deck_text
+    args.output.write_text(writer(args.output.name, args.lo_start_us * 1e-6, args.samples))
     return 0
 
 

@@ -4,48 +4,50 @@
 * Include
 * ==============================================================================
 .include ../spice/ashmapbias.spice
-.include ../spice/ashmap_logic_io.spice
 .include common/rig.sp
 .include common/lo.sp
+.include common/bits.sp
 
 * ==============================================================================
 * Parameters
 * ==============================================================================
-* The LO holds still for the first 0.5 us, while the bias chain settles from
-* the operating point, where the logic's outputs are still low, to the reset
-* code. Then (62,0) until the word change at 7 LO periods, then (31,31). The
-* Fourier windows, 6 to 10 and 16 to 20 LO periods after the LO starts, are
-* those of ashmap.post, and the run stops just after 20 LO periods.
+* Words (I+Q, Q-I) of (62,-62), the orthogonal code (62,0), from the start;
+* the LO starts at 0.2 us. Word B steps to 0, the diagonal code (31,31), on
+* CLK_D's fourth falling edge, and reaches the array 16.5 LO periods after the
+* LO starts. The Fourier windows, 8 to 12 and 24.5 to 28.5 LO periods after
+* the LO starts, are those of ashmap.post.
 .param range  = 0
-.param tstart = 0.5u
-.param tword  = {tstart+7*tlo}
+.param tstart = 0.2u
+.param tword  = {tstart+(11/8+12)*tlo+100p}
 
 * ==============================================================================
 * Forces
 * ==============================================================================
-vclk_t  clk_t      0 0
-vrst_n  rst_n      0 pwl(0 0 1n 0 1.05n {vdd})
-vstart  trim_start 0 0
-iref    0 iref_ext {8*iu}
-cref    iref_ext 0 2p
-
 * word A: +62 throughout
-vwa6 wa6 0 0
-vwa5 wa5 0 {vdd}
-vwa4 wa4 0 {vdd}
-vwa3 wa3 0 {vdd}
-vwa2 wa2 0 {vdd}
-vwa1 wa1 0 {vdd}
-vwa0 wa0 0 0
+vd_a9 d_a9 0 {vdd}
+vd_a8 d_a8 0 {vdd}
+vd_a7 d_a7 0 {vdd}
+vd_a6 d_a6 0 {vdd}
+vd_a5 d_a5 0 {vdd}
+vd_a4 d_a4 0 {vdd}
+vd_a3 d_a3 0 {vdd}
+vd_a2 d_a2 0 {vdd}
+vd_a1 d_a1 0 {vdd}
+vd_a0 d_a0 0 0
+vd_as d_as 0 0
 
 * word B: -62, then 0
-vwb6 wb6 0 pwl(0 {vdd} {tword} {vdd} {tword+tedge} 0)
-vwb5 wb5 0 pwl(0 {vdd} {tword} {vdd} {tword+tedge} 0)
-vwb4 wb4 0 pwl(0 {vdd} {tword} {vdd} {tword+tedge} 0)
-vwb3 wb3 0 pwl(0 {vdd} {tword} {vdd} {tword+tedge} 0)
-vwb2 wb2 0 pwl(0 {vdd} {tword} {vdd} {tword+tedge} 0)
-vwb1 wb1 0 pwl(0 {vdd} {tword} {vdd} {tword+tedge} 0)
-vwb0 wb0 0 0
+vd_b9 d_b9 0 pwl(0 {vdd} {tword} {vdd} {tword+tedge} 0)
+vd_b8 d_b8 0 pwl(0 {vdd} {tword} {vdd} {tword+tedge} 0)
+vd_b7 d_b7 0 pwl(0 {vdd} {tword} {vdd} {tword+tedge} 0)
+vd_b6 d_b6 0 pwl(0 {vdd} {tword} {vdd} {tword+tedge} 0)
+vd_b5 d_b5 0 pwl(0 {vdd} {tword} {vdd} {tword+tedge} 0)
+vd_b4 d_b4 0 pwl(0 {vdd} {tword} {vdd} {tword+tedge} 0)
+vd_b3 d_b3 0 pwl(0 {vdd} {tword} {vdd} {tword+tedge} 0)
+vd_b2 d_b2 0 pwl(0 {vdd} {tword} {vdd} {tword+tedge} 0)
+vd_b1 d_b1 0 pwl(0 {vdd} {tword} {vdd} {tword+tedge} 0)
+vd_b0 d_b0 0 0
+vd_bs d_bs 0 pwl(0 {vdd} {tword} {vdd} {tword+tedge} 0)
 
 * ==============================================================================
 * Control
@@ -54,7 +56,7 @@ vwb0 wb0 0 0
 set num_threads=1
 option klu
 save vsense_p#branch vsense_n#branch
-tran 50p 546.2n 0 10n
+tran 50p 266n 0 10n
 let idiff = i(vsense_n) - i(vsense_p)
 wrdata fund.txt idiff
 .endc

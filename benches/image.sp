@@ -4,30 +4,20 @@
 * Include
 * ==============================================================================
 .include ../spice/ashmapbias.spice
-.include ../spice/ashmap_logic_io.spice
 .include common/rig.sp
 .include common/lo.sp
-.include common/tone_words.sp
+.include common/bits.sp
+.include common/tone_bits.sp
 
 * ==============================================================================
 * Parameters
 * ==============================================================================
-* The LO holds still for the first 0.5 us, while the bias chain settles from
-* the operating point, where the logic's outputs are still low, to the reset
-* code. Then a tone of radius 43, I = cos and Q = sin, with words changing on
-* the falling edges of CLK_D. The Fourier window is one tone period from 8 LO
-* periods after the LO starts, as in ashmap.post.
+* The LO is held for the first 0.2 us with word A at +62 and word B at 0,
+* which gives the static full scale of word A. Then a tone of radius 43,
+* I = cos and Q = sin. The Fourier window is one tone period from 16 LO
+* periods after the first tone word reaches the array, as in ashmap.post.
 .param range  = 0
-.param tstart = 0.5u
-
-* ==============================================================================
-* Forces
-* ==============================================================================
-vclk_t  clk_t      0 0
-vrst_n  rst_n      0 pwl(0 0 1n 0 1.05n {vdd})
-vstart  trim_start 0 0
-iref    0 iref_ext {8*iu}
-cref    iref_ext 0 2p
+.param tstart = 0.2u
 
 * ==============================================================================
 * Control
@@ -36,7 +26,7 @@ cref    iref_ext 0 2p
 set num_threads=1
 option klu
 save vsense_p#branch vsense_n#branch
-tran 50p 592.3n 0 10n
+tran 50p 312.5n 0 10n
 let idiff = i(vsense_n) - i(vsense_p)
 wrdata image.txt idiff
 .endc

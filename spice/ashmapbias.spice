@@ -18,14 +18,15 @@ xcmp   VDD VSS IREF_EXT S_HOLD CMP_CLK CMP_OUT ashmap_cmp
 * ------------------------------------------------------------------------------
 * LO and data clock buffers
 * ------------------------------------------------------------------------------
-* The second data clock is gated by LO_Q, so that it rises a quarter LO period
-* after the first through the same path.
+* Each data clock is its LO phase gated by the CLK_D window, so both take
+* their edges from the LO through the same path, a quarter period apart,
+* wherever CLK_D's edges fall inside the window.
 xlo_i   LO_I  VDD   lo_a   VDD VSS ashmap_lobuf
 xlo_ib  LO_IB VDD   lob_a  VDD VSS ashmap_lobuf
 xlo_q   LO_Q  VDD   lo_b   VDD VSS ashmap_lobuf
 xlo_qb  LO_QB VDD   lob_b  VDD VSS ashmap_lobuf
-xclk1   CLK_D VDD   clk1   VDD VSS ashmap_lobuf
-xclk2   LO_Q  CLK_D clk2   VDD VSS ashmap_lobuf
+xclk1   LO_I  CLK_D clk1   VDD VSS ashmap_clkbuf
+xclk2   LO_Q  CLK_D clk2   VDD VSS ashmap_clkbuf
 
 * ------------------------------------------------------------------------------
 * Array

@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from ashmap import post
+from ashmap import ideal, post
 from ashmap.records import RecordError, waveform
 
 
@@ -19,23 +19,41 @@ def write_record(path, function, stop, count=20000, start=None):
     path.write_text("\n".join(rows) + "\n")
 
 
-def tone_current(wanted, image):
-    low, high = post.FLO - post.TONE, post.FLO + post.TONE
+def tone_current(wanted, image, words=post.IMAGE_WORDS):
+    tone = post.tone_of(words)[0]
+    low, high = post.FLO - tone, post.FLO + tone
     return lambda t: wanted * math.cos(2 * math.pi * low * t) + image * math.cos(2 * math.pi * high * t + 0.3)
+
+
+IMAGE_STOP = post.LO_START["image"] + (post.FIRST_WORD + post.SETTLE + 32) * post.TLO
+
+
+def held_then(static, tone):
+    return lambda t: static if t < post.LO_START["image"] else tone(t)
 
 
 def test_image_figure_of_a_known_record(tmp_path):
     record = tmp_path / "image.txt"
-    write_record(record, tone_current(1e-3, 1e-5), post.LO_START["image"] + (post.IMAGE_SETTLE + 32) * post.TLO)
+    write_record(record, held_then(-0.8e-3, tone_current(1e-3, 1e-5)), IMAGE_STOP, count=40000, start=0.1e-6)
     figures = post.image(*waveform(record))
     assert figures["image_dbc"] == pytest.approx(-40.0, abs=0.01)
     assert figures["wanted_ma"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["static_ma"] == pytest.approx(0.8, rel=1e-3)
 
 
 def test_image_figure_sees_the_sidebands_swapped(tmp_path):
     record = tmp_path / "image.txt"
-    write_record(record, tone_current(1e-5, 1e-3), post.LO_START["image"] + (post.IMAGE_SETTLE + 32) * post.TLO)
+    write_record(record, held_then(1e-3, tone_current(1e-5, 1e-3)), IMAGE_STOP, count=40000, start=0.1e-6)
     assert post.image(*waveform(record))["image_dbc"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_wanted_sideband_error_is_a_magnitude_in_both_directions(tmp_path):
+    static = 1e-3
+    for error_db in (0.5, -0.5):
+        wanted = static * ideal.sidebands(post.IMAGE_WORDS)[0] / post.STATIC_UNITS * 10 ** (error_db / 20)
+        record = tmp_path / f"image{error_db}.txt"
+        write_record(record, held_then(static, tone_current(wanted, 1e-6)), IMAGE_STOP, count=40000, start=0.1e-6)
+        assert post.image(*waveform(record))["wanted_err_db"] == pytest.approx(0.5, abs=0.01)
 
 
 def test_fund_ratio_of_a_known_record(tmp_path):
@@ -47,17 +65,19 @@ def test_fund_ratio_of_a_known_record(tmp_path):
 
 
 def test_whole_error_is_a_magnitude_in_both_directions(tmp_path):
-    ideal = post.IDEAL_SIDEBAND_UNITS * post.UNIT[0]
-    stop = post.LO_START["whole"] + (post.WHOLE_SETTLE + 32) * post.TLO
-    start = post.LO_START["whole"]
+    expected = ideal.sidebands(post.WHOLE_WORDS)[0] * post.UNIT[0]
+    stop = post.LO_START["whole"] + (post.FIRST_WORD + post.SETTLE + 16) * post.TLO
     for scale in (0.5, 2.0):
         record = tmp_path / f"whole{scale}.txt"
-        low = post.FLO - post.TONE
-        rows = [f"0 0"] + [f"{start + (stop - start) * n / 20000:.12e} "
-                           f"{scale * ideal * math.cos(2 * math.pi * low * (start + (stop - start) * n / 20000)):.9e}"
-                           for n in range(20001)]
-        record.write_text("\n".join(rows) + "\n")
+        write_record(record, tone_current(scale * expected, 0.0, post.WHOLE_WORDS), stop)
         assert post.whole(*waveform(record), 0)["sideband_err_db"] == pytest.approx(6.02, abs=0.01)
+
+
+def test_whole_window_is_one_period_of_the_faster_tone(tmp_path):
+    record = tmp_path / "whole.txt"
+    stop = post.LO_START["whole"] + (post.FIRST_WORD + post.SETTLE + 16) * post.TLO
+    write_record(record, tone_current(1e-3, 1e-6, post.WHOLE_WORDS), stop)
+    assert post.whole(*waveform(record), 0)["image_dbc"] == pytest.approx(-60.0, abs=0.01)
 
 
 def test_missing_record_fails(tmp_path):

@@ -16,23 +16,33 @@ C {ipin.sym} -600 -210 0 0 {name=p lab=VB}
 C {ipin.sym} -600 -180 0 0 {name=p lab=VCAS}
 C {ipin.sym} -600 -150 0 0 {name=p lab=G[23:0]}
 T {4 unit cell} 0 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 100 0 0 {name=MC4P L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 100 0 0 {name=MC4H1P L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=p lab=OUTP}
 C {lab_pin.sym} -20 100 0 0 {name=p lab=VCAS}
-C {lab_pin.sym} 20 130 0 1 {name=p lab=cp4}
+C {lab_pin.sym} 20 130 0 1 {name=p lab=cp4h1}
 C {lab_pin.sym} 20 100 0 1 {name=p lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 100 0 0 {name=MC4N L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 150 100 0 0 {name=MC4H2P L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 170 70 0 1 {name=p lab=OUTP}
+C {lab_pin.sym} 130 100 0 0 {name=p lab=VCAS}
+C {lab_pin.sym} 170 130 0 1 {name=p lab=cp4h2}
+C {lab_pin.sym} 170 100 0 1 {name=p lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 100 0 0 {name=MC4H1N L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=p lab=OUTN}
 C {lab_pin.sym} 280 100 0 0 {name=p lab=VCAS}
-C {lab_pin.sym} 320 130 0 1 {name=p lab=cn4}
+C {lab_pin.sym} 320 130 0 1 {name=p lab=cn4h1}
 C {lab_pin.sym} 320 100 0 1 {name=p lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 450 100 0 0 {name=MC4H2N L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 470 70 0 1 {name=p lab=OUTN}
+C {lab_pin.sym} 430 100 0 0 {name=p lab=VCAS}
+C {lab_pin.sym} 470 130 0 1 {name=p lab=cn4h2}
+C {lab_pin.sym} 470 100 0 1 {name=p lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MQ4H1[3:0] L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 220 0 1 {name=p lab=cn4,cp4,cn4,cp4}
+C {lab_pin.sym} 20 220 0 1 {name=p lab=cn4h1,cp4h1,cn4h1,cp4h1}
 C {lab_pin.sym} -20 250 0 0 {name=p lab=G[3:0]}
 C {lab_pin.sym} 20 280 0 1 {name=p lab=h14}
 C {lab_pin.sym} 20 250 0 1 {name=p lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 250 0 0 {name=MQ4H2[3:0] L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 220 0 1 {name=p lab=cn4,cp4,cn4,cp4}
+C {lab_pin.sym} 320 220 0 1 {name=p lab=cn4h2,cp4h2,cn4h2,cp4h2}
 C {lab_pin.sym} 280 250 0 0 {name=p lab=G[7:4]}
 C {lab_pin.sym} 320 280 0 1 {name=p lab=h24}
 C {lab_pin.sym} 320 250 0 1 {name=p lab=VSS}
@@ -47,23 +57,33 @@ C {lab_pin.sym} 280 400 0 0 {name=p lab=VB}
 C {lab_pin.sym} 320 430 0 1 {name=p lab=VSS}
 C {lab_pin.sym} 320 400 0 1 {name=p lab=VSS}
 T {2 unit cell} 1000 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 100 0 0 {name=MC2P L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 100 0 0 {name=MC2H1P L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1020 70 0 1 {name=p lab=OUTP}
 C {lab_pin.sym} 980 100 0 0 {name=p lab=VCAS}
-C {lab_pin.sym} 1020 130 0 1 {name=p lab=cp2}
+C {lab_pin.sym} 1020 130 0 1 {name=p lab=cp2h1}
 C {lab_pin.sym} 1020 100 0 1 {name=p lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 100 0 0 {name=MC2N L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1150 100 0 0 {name=MC2H2P L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1170 70 0 1 {name=p lab=OUTP}
+C {lab_pin.sym} 1130 100 0 0 {name=p lab=VCAS}
+C {lab_pin.sym} 1170 130 0 1 {name=p lab=cp2h2}
+C {lab_pin.sym} 1170 100 0 1 {name=p lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 100 0 0 {name=MC2H1N L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1320 70 0 1 {name=p lab=OUTN}
 C {lab_pin.sym} 1280 100 0 0 {name=p lab=VCAS}
-C {lab_pin.sym} 1320 130 0 1 {name=p lab=cn2}
+C {lab_pin.sym} 1320 130 0 1 {name=p lab=cn2h1}
 C {lab_pin.sym} 1320 100 0 1 {name=p lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1450 100 0 0 {name=MC2H2N L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1470 70 0 1 {name=p lab=OUTN}
+C {lab_pin.sym} 1430 100 0 0 {name=p lab=VCAS}
+C {lab_pin.sym} 1470 130 0 1 {name=p lab=cn2h2}
+C {lab_pin.sym} 1470 100 0 1 {name=p lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 250 0 0 {name=MQ2H1[3:0] L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 220 0 1 {name=p lab=cn2,cp2,cn2,cp2}
+C {lab_pin.sym} 1020 220 0 1 {name=p lab=cn2h1,cp2h1,cn2h1,cp2h1}
 C {lab_pin.sym} 980 250 0 0 {name=p lab=G[11:8]}
 C {lab_pin.sym} 1020 280 0 1 {name=p lab=h12}
 C {lab_pin.sym} 1020 250 0 1 {name=p lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 250 0 0 {name=MQ2H2[3:0] L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 220 0 1 {name=p lab=cn2,cp2,cn2,cp2}
+C {lab_pin.sym} 1320 220 0 1 {name=p lab=cn2h2,cp2h2,cn2h2,cp2h2}
 C {lab_pin.sym} 1280 250 0 0 {name=p lab=G[15:12]}
 C {lab_pin.sym} 1320 280 0 1 {name=p lab=h22}
 C {lab_pin.sym} 1320 250 0 1 {name=p lab=VSS}

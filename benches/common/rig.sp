@@ -1,5 +1,5 @@
 * ==============================================================================
-* rig.sp  Supplies, balun and logic around the top
+* rig.sp  Supplies, balun and the top level
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
@@ -38,15 +38,6 @@ lbal_p  outp_b vddio {lbalun/2}
 lbal_n  outn_b vddio {lbalun/2}
 cbal    outp_b outn_b {cbalun}
 rbal    outp_b outn_b {rload}
-
-* ------------------------------------------------------------------------------
-* Logic
-* ------------------------------------------------------------------------------
-xlogic vdd 0 clk_d clk_t rst_n range trim_start cmp_out
-+ wa6 wa5 wa4 wa3 wa2 wa1 wa0 wb6 wb5 wb4 wb3 wb2 wb1 wb0
-+ trim4 trim3 trim2 trim1 trim0 trim_half s_hold cmp_clk trim_done trim_sat
-+ a9 a8 a7 a6 a5 a4 a3 a2 a1 a0 as b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bs
-+ ashmap_logic_io
 
 * ------------------------------------------------------------------------------
 * Device under test
