@@ -21,7 +21,7 @@ from .stimulus import tone_words
 # first data clock after the LO starts, half an LO period later, and the tone
 # windows open 16 LO periods after that. The image bench's static full scale
 # of word A is read while the LO is held.
-LO_START = {"fund": 0.2e-6, "image": 0.2e-6, "whole": 18e-6, "slice": 0.3e-6}
+LO_START = {"fund": 0.1e-6, "image": 0.1e-6, "whole": 18e-6, "slice": 0.3e-6}
 FUND_WINDOWS = ((8, 12), (24.5, 28.5))
 FIRST_WORD = 0.5
 SETTLE = 16

@@ -12,12 +12,12 @@
 * Parameters
 * ==============================================================================
 * Words (I+Q, Q-I) of (62,-62), the orthogonal code (62,0), from the start;
-* the LO starts at 0.2 us. Word B steps to 0, the diagonal code (31,31), on
+* the LO starts at 0.1 us. Word B steps to 0, the diagonal code (31,31), on
 * CLK_D's fourth falling edge, and reaches the array 16.5 LO periods after the
 * LO starts. The Fourier windows, 8 to 12 and 24.5 to 28.5 LO periods after
 * the LO starts, are those of ashmap.post.
 .param range  = 0
-.param tstart = 0.2u
+.param tstart = 0.1u
 .param tword  = {tstart+(11/8+12)*tlo+100p}
 
 * ==============================================================================
@@ -56,7 +56,7 @@ vd_bs d_bs 0 pwl(0 {vdd} {tword} {vdd} {tword+tedge} 0)
 set num_threads=1
 option klu
 save vsense_p#branch vsense_n#branch
-tran 50p 266n 0 10n
+tran 50p 166n 0 10n
 let idiff = i(vsense_n) - i(vsense_p)
 wrdata fund.txt idiff
 .endc

@@ -12,12 +12,12 @@
 * ==============================================================================
 * Parameters
 * ==============================================================================
-* The LO is held for the first 0.2 us with word A at +62 and word B at 0,
+* The LO is held for the first 0.1 us with word A at +62 and word B at 0,
 * which gives the static full scale of word A. Then a tone of radius 43,
 * I = cos and Q = sin. The Fourier window is one tone period from 16 LO
 * periods after the first tone word reaches the array, as in ashmap.post.
 .param range  = 0
-.param tstart = 0.2u
+.param tstart = 0.1u
 
 * ==============================================================================
 * Control
@@ -26,7 +26,7 @@
 set num_threads=1
 option klu
 save vsense_p#branch vsense_n#branch
-tran 50p 312.5n 0 10n
+tran 50p 212.5n 0 10n
 let idiff = i(vsense_n) - i(vsense_p)
 wrdata image.txt idiff
 .endc

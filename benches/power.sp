@@ -13,10 +13,10 @@
 * Parameters
 * ==============================================================================
 * The image bench's tone at the high range, averaged over one tone period
-* from 16 LO periods after the first tone word reaches the array (238.03 to
-* 311.77 ns).
+* from 16 LO periods after the first tone word reaches the array (138.03 to
+* 211.77 ns).
 .param range  = 1
-.param tstart = 0.2u
+.param tstart = 0.1u
 
 * ==============================================================================
 * Control
@@ -25,11 +25,11 @@
 set num_threads=1
 option klu
 save vdd#branch vddio#branch vdd vddio
-tran 50p 312.5n 0 10n
+tran 50p 212.5n 0 10n
 let supply = -(i(vdd) * v(vdd) + i(vddio) * v(vddio))
 let core = -i(vdd) * v(vdd)
-meas tran pdc avg supply from=238.025n to=311.772n
-meas tran pcore avg core from=238.025n to=311.772n
+meas tran pdc avg supply from=138.025n to=211.772n
+meas tran pcore avg core from=138.025n to=211.772n
 let pdc_mw = pdc * 1000
 let pcore_mw = pcore * 1000
 echo "pdc_mw = $&pdc_mw"

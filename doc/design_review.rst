@@ -7,8 +7,10 @@
 
 The plan was reviewed before any design work by reviewers who had no part in
 it, working concrete cases at the worst corner. A second reading of the plan
-against the specification added four cases. Each case that held is listed
-below with its fix and the run or test that covers it.
+against the specification added four cases. The first cut in transistors was
+then reviewed from the netlists, benches and records of one whole sign-off,
+and the plan's changes after it were reviewed once more. Each case that held
+is listed below with its fix and the run or test that covers it.
 
 1.1 Cases from the first review
 -------------------------------
@@ -69,14 +71,24 @@ the run that covers it.
    * - A kit flop spreads from 0.17 to 0.66 ns, so at ss_cold a data change
        can land on an LO_Q edge.
      - minor
-     - Both data clocks pass through identical gated buffers, the second
-       gated by LO_Q, so their edges are a quarter LO period apart at every
-       corner.
-     - image row at every corner
+     - The retiming flop is a leaf of 13 transistors, and the LO buffers
+       carry two stages more than the data clock buffers, so the data change
+       follows its LO edge at the switch gates by a delay that tracks the
+       corners. The first cut marked this case fixed while its covering row
+       was still open.
+     - the data_instant rows of the clocks bench (100 to 476 ps at every
+       corner, CLK_D moved 150 ps early and late); image row
    * - The VB line needs 446 ns of a 500 ns step to settle at ss.
      - minor
      - Each trial spends 500 ns with S held before it integrates for 500 ns.
      - cmp bench, fs_low and fs_high
+   * - The power margin was stated as 13 mW, and the whole-circuit figure was
+       to be read at the balun output, which attenuates the LO/32 sidebands
+       by about 4 dB.
+     - minor
+     - The margin is 15 mW, and the whole-circuit figure compares the
+       differential pin current with the ideal of the same words.
+     - power row; main_typical and main_corners
    * - TRIM_SAT is raised when code 0 is the right answer.
      - minor
      - TRIM_SAT follows one more comparison at the end code, with the half
@@ -118,3 +130,163 @@ The table gives the four further cases in the same form.
      - CLK_T runs at 2 MHz with four cycles a trial: settle, integrate,
        strobe, store.
      - logic bench (no strobe while S is held); cmp bench timing
+
+1.3 Cases from the review of the first cut
+------------------------------------------
+
+The first cut met 13 of its 14 transistor rows at the three corners. The table
+gives the cases that its review showed, in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - One cascode pair shared by both halves of a cell made the settling
+       after the second half's step depend on the first half's, so the
+       halves no longer cancelled the hold image (-39.3 dBc at tt, -37.2 dBc
+       at ff_hot, low range).
+     - serious
+     - Each half has its own g5v0d10v5 cascode pair, one device a leg, and
+       four identical switch drivers, each the AND of its LO phase with a
+       NAND of bit and sign. The 1-unit cell keeps its single pair.
+     - image row at every corner in both ranges; the two-cell design slice
+   * - The first half's data clock took its edge from CLK_D and the second's
+       from LO_Q, so the quarter-period offset held only while CLK_D rose
+       with LO_I, and the second clock pulsed twice a data period.
+     - serious
+     - Each data clock is its LO phase gated by the CLK_D window, through
+       identical buffers, one pulse a data period. CLK_D is a window one LO
+       period wide with its edges in the quarters where LO_I and LO_Q are
+       both low.
+     - clock_quarter row (within 5 ps, CLK_D moved 150 ps early and late, at
+       every corner)
+   * - The image window opened 8 LO periods after the LO started, before the
+       record had settled, which left the figure uncertain by about 2.5 dB.
+     - serious for the figure
+     - The image, power and whole windows open 16 LO periods after the first
+       word reaches the array, and the fund windows open 8 LO periods after
+       each code reaches it.
+     - image, fund, power and whole benches; the check against a window
+       twice as long in the design failures
+   * - The VCAS mirror put 2.29 V across a thin-oxide device at ff_hot and
+       3.24 V with VDDIO alone.
+     - serious
+     - Every thin-oxide device that hangs from VDDIO sits under a g5v0d10v5
+       device whose gate VDD holds.
+     - supply row (VDD alone, VDDIO alone and both, at every corner)
+   * - Five of the ratio bench's 90 samples fell outside the trim span.
+     - serious
+     - IT = IREF (40 + code)/52, with a smaller reference amplifier offset.
+     - span_margin row over 30 samples at every corner
+   * - S reached 1.49 V after an 8-LSB step in the high range, and the cmp
+       bench ran the low range only with 1 uA preconditioning steps.
+     - serious
+     - The hold and clamp keep S within 0.4 to 1.4 V on the search's largest
+       step. The cmp bench precedes its first trial with that step, and a
+       bench of its own runs the high range.
+     - s_max row of the trim bench; cmp_error, cmp_error_mismatch and
+       cmp_high
+   * - The SAR's first trial settled for half the time of the others, and a
+       logic that released S on the edge that applied the next code passed
+       the logic bench.
+     - serious
+     - Every trial takes four CLK_T cycles, the first included.
+     - the logic bench's trial monitor, which fails on the old RTL and on
+       mutants that release S early
+   * - The decoder check compared a signal with itself.
+     - serious
+     - The bits are stored before CLK_D's rising edge and compared after it,
+       with a new word every data period.
+     - the logic bench, which fails on a decoder that changes on the rising
+       edge
+   * - One whole sign-off took about 400 CPU minutes.
+     - serious for landing
+     - The RF benches that measure a static or periodic code drive decoded
+       PWL bits through the logic's buffers and carry no XSPICE element, the
+       cell logic is cut to one bit and one sign flop a half with a leaf
+       flop, and the whole bench runs its tone at LO/16.
+     - the README's table of CPU minutes from the last whole run
+   * - The ratio and drift benches read the split state of every cell.
+     - minor
+     - Both steer word A, as the trim bench does.
+     - range_ratio, range_ratio_mismatch and drift
+   * - Nothing checked the RF amplitude in the high range.
+     - minor
+     - The image bench compares its wanted sideband with the same run's
+       static full scale, read while the LO is held.
+     - image_wanted row in both ranges
+   * - At tt the search ends at the reset code, so a dead search passed the
+       whole bench.
+     - minor
+     - The whole bench's TRIM_DONE and TRIM_SAT before the LO starts are
+       rows.
+     - whole_done and whole_sat rows
+   * - L and LB sat below mid-rail together for about 50 ps at every LO edge,
+       so a half's source had no path.
+     - minor
+     - The LO buffers' last stage rises faster than it falls, so L and LB
+       cross above mid-rail.
+     - the clocks bench prints the crossing as a share of VDD
+   * - The Makefile accepted any netlist with .subckt and .ends, so a missing
+       symbol passed.
+     - minor
+     - The netlist rule reads xschem's log and netlist and fails on every
+       error but the known bus-pin one, and on a missing instance.
+     - tests/logic/test_netlist_rule.py
+   * - The README's untrimmed high-range full scale was read before VB had
+       settled, and its figures named no revision.
+     - minor
+     - The untrimmed full scale comes from the ratio bench's operating
+       points, and the results name their run.
+     - README results table
+   * - The replica chain's noise, sampled over 0.5 us, is frozen into the
+       trim code (0.3 % of full scale at 3 sigma).
+     - minor
+     - It is carried in the full-scale budget.
+     - fs_low and fs_high
+
+1.4 Cases from the review of the change
+---------------------------------------
+
+The plan's changes after the first cut were reviewed once more. The table
+gives the five cases shown, in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With CLK_D rising before LO_I, a decoder registered on that edge
+       delivers its bits after the first half's clock at ss.
+     - serious
+     - The decoder changes its bits and signs on CLK_D's falling edge.
+     - decoder_setup row of the clocks bench (bits 1.5 ns after CLK_D falls)
+   * - An LO held with LO_Q low never clocks the second halves, and one held
+       with every phase low leaves every switch off.
+     - serious
+     - Wherever the LO is held, LO_I and LO_Q are high and LO_IB and LO_QB
+       low, and CLK_D runs while it is held.
+     - the held start of the image, fund, power and whole benches; the image
+       bench's static full scale
+   * - A range change after one search showed an untrimmed output as done.
+     - serious
+     - Each range keeps its own done and saturation flags beside its code,
+       and TRIM_HALF is added only to a searched code.
+     - the logic bench's range-change checks and their mutants
+   * - The wider span raised the worst half LSB to 1.25 %, and the budget had
+       left out the sampled chain noise.
+     - moderate
+     - IT = IREF (40 + code)/52 with a smaller amplifier offset, and the
+       full-scale budget restated at 2.71 %.
+     - span_margin row; fs_low and fs_high
+   * - The simulation budget did not close.
+     - serious for landing
+     - The budget is rebuilt run by run from devices, window and step.
+     - the README's table of CPU minutes from the last whole run

@@ -34,7 +34,7 @@ def held_then(static, tone):
 
 def test_image_figure_of_a_known_record(tmp_path):
     record = tmp_path / "image.txt"
-    write_record(record, held_then(-0.8e-3, tone_current(1e-3, 1e-5)), IMAGE_STOP, count=40000, start=0.1e-6)
+    write_record(record, held_then(-0.8e-3, tone_current(1e-3, 1e-5)), IMAGE_STOP, count=40000, start=0.02e-6)
     figures = post.image(*waveform(record))
     assert figures["image_dbc"] == pytest.approx(-40.0, abs=0.01)
     assert figures["wanted_ma"] == pytest.approx(1.0, rel=1e-3)
@@ -43,7 +43,7 @@ def test_image_figure_of_a_known_record(tmp_path):
 
 def test_image_figure_sees_the_sidebands_swapped(tmp_path):
     record = tmp_path / "image.txt"
-    write_record(record, held_then(1e-3, tone_current(1e-5, 1e-3)), IMAGE_STOP, count=40000, start=0.1e-6)
+    write_record(record, held_then(1e-3, tone_current(1e-5, 1e-3)), IMAGE_STOP, count=40000, start=0.02e-6)
     assert post.image(*waveform(record))["image_dbc"] == pytest.approx(40.0, abs=0.01)
 
 
@@ -52,7 +52,7 @@ def test_wanted_sideband_error_is_a_magnitude_in_both_directions(tmp_path):
     for error_db in (0.5, -0.5):
         wanted = static * ideal.sidebands(post.IMAGE_WORDS)[0] / post.STATIC_UNITS * 10 ** (error_db / 20)
         record = tmp_path / f"image{error_db}.txt"
-        write_record(record, held_then(static, tone_current(wanted, 1e-6)), IMAGE_STOP, count=40000, start=0.1e-6)
+        write_record(record, held_then(static, tone_current(wanted, 1e-6)), IMAGE_STOP, count=40000, start=0.02e-6)
         assert post.image(*waveform(record))["wanted_err_db"] == pytest.approx(0.5, abs=0.01)
 
 
