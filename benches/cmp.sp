@@ -51,7 +51,7 @@ XCEXT  S  VSS  sky130_fd_pr__cap_mim_m3_1 W=38 L=38 MF=1
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
-XREF   VDD VSS IREF  ashmap_ref
+XREF   VDD VSS IREF REF_AMP REF_AMP ashmap_ref
 * code 12, half LSB off
 XTRIM  VDD VSS IREF IT  VSS VDD VDD VSS VSS  VSS  ashmap_trimdac
 XCORE  VDD VSS OUTP OUTN VB VCAS IT IM RANGE S_CORE

@@ -17,14 +17,16 @@ Rsupply  vdd_src  vdd   2
 XMLOAD   it it vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=4
 + ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 
-* Current half of the probe. The voltage half is the cell's own loop-break
-* source Vloop, between the amplifier output o and the gate of NCS.
-Iprobe   0  xref.o  dc 0 ac 0
+* Tian's probe breaks the loop at the cell's AMP_OUT and STAGE_IN pins, which
+* the top level joins with a wire. Vprobe is the voltage half, Iprobe the
+* current half.
+Vprobe   amp_out  stage_in  dc 0 ac 0
+Iprobe   0        amp_out   dc 0 ac 0
 
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
-Xref     vdd 0 iref ashmap_ref
+Xref     vdd 0 iref amp_out stage_in ashmap_ref
 Xdac     vdd 0 iref it 0 vdd vdd 0 0 0 ashmap_trimdac
 
 * ------------------------------------------------------------------------------
@@ -38,17 +40,17 @@ let tail_vds = v(vdd) - v(xref.cs)
 print tail_vds
 
 * voltage injection
-alter @v.xref.vloop[acmag] = 1
+alter @vprobe[acmag] = 1
 alter @iprobe[acmag] = 0
 ac dec 40 1k 10g
-let vx = v(xref.o)
-let vy = v(xref.g2)
+let vx = v(amp_out)
+let vy = v(stage_in)
 
 * current injection
-alter @v.xref.vloop[acmag] = 0
+alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
 ac dec 40 1k 10g
-let iforward = i(v.xref.vloop)
+let iforward = i(vprobe)
 
 * Middlebrook's combination of the two injections
 let tv = -ac1.vx / ac1.vy

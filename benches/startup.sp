@@ -36,7 +36,7 @@ XMLOAD   it it vload vload sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=4
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
-Xref     vdd 0 iref ashmap_ref
+Xref     vdd 0 iref ref_amp ref_amp ashmap_ref
 Xdac     vdd 0 iref it 0 vdd vdd 0 0 0 ashmap_trimdac
 
 * ------------------------------------------------------------------------------

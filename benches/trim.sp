@@ -62,7 +62,7 @@ rbal_n   vddio_n vddio 0.1
 * ==============================================================================
 * Device under test
 * ==============================================================================
-xref    vdd 0 iref ashmap_ref
+xref    vdd 0 iref ref_amp ref_amp ashmap_ref
 xtrim   vdd 0 iref it trim4 trim3 trim2 trim1 trim0 trim_half ashmap_trimdac
 xbias   vdd vddio 0 im vb vcas ashmap_casbias
 xcmp    vdd 0 iref_ext s_hold cmp_clk cmp_out ashmap_cmp

@@ -10,7 +10,7 @@
 * ------------------------------------------------------------------------------
 * Current chain
 * ------------------------------------------------------------------------------
-xref   VDD VSS iref ashmap_ref
+xref   VDD VSS iref ref_amp ref_amp ashmap_ref
 xtrim  VDD VSS iref it TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRIM_HALF ashmap_trimdac
 xbias  VDD VDDIO VSS im vb vcas ashmap_casbias
 xcmp   VDD VSS IREF_EXT S_HOLD CMP_CLK CMP_OUT ashmap_cmp

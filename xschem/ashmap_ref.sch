@@ -6,10 +6,12 @@ S {}
 E {}
 T {ashmap_ref  PTAT plus CTAT current reference with start-up} -300 -720 0 0 0.5 0.5 {}
 T {Mirror units of 32.25 uA. L = 1 keeps VSG near 1.27 V at ss_cold, so the gate line stays above 0.3 V} -300 -660 0 0 0.25 0.25 {}
-T {Vloop is the loop-break point of the refloop bench: 0 V in the product, driven by the bench for Tian's method} -300 -630 0 0 0.25 0.25 {}
+T {AMP_OUT and STAGE_IN are the loop-break pins: joined by a wire at the top level, through the probe in the loop-gain bench} -300 -630 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -560 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -520 0 0 {name=p2 lab=VSS}
 C {opin.sym} -300 -480 0 0 {name=p3 lab=IREF}
+C {iopin.sym} -300 -440 0 0 {name=p4 lab=AMP_OUT}
+C {iopin.sym} -300 -400 0 0 {name=p5 lab=STAGE_IN}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MA
 W=30
 L=1
@@ -178,7 +180,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 220 -230 0 0 {name=l33 lab=cs}
 C {lab_pin.sym} 180 -200 0 0 {name=l34 lab=tb}
-C {lab_pin.sym} 220 -170 0 0 {name=l35 lab=o}
+C {lab_pin.sym} 220 -170 0 0 {name=l35 lab=AMP_OUT}
 C {lab_pin.sym} 220 -200 0 0 {name=l36 lab=cs}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=MSA
 W=4
@@ -251,17 +253,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -30 0 0 {name=l49 lab=o}
+C {lab_pin.sym} 220 -30 0 0 {name=l49 lab=AMP_OUT}
 C {lab_pin.sym} 180 0 0 0 {name=l50 lab=d1}
 C {lab_pin.sym} 220 30 0 0 {name=l51 lab=VSS}
 C {lab_pin.sym} 220 0 0 0 {name=l52 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 T {dominant pole, 0.8 pF} 430 -50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 -30 0 0 {name=l53 lab=o}
+C {lab_pin.sym} 400 -30 0 0 {name=l53 lab=AMP_OUT}
 C {lab_pin.sym} 400 30 0 0 {name=l54 lab=VSS}
-C {vsource.sym} 400 200 0 0 {name=Vloop value=0}
-C {lab_pin.sym} 400 170 0 0 {name=l55 lab=o}
-C {lab_pin.sym} 400 230 0 0 {name=l56 lab=g2}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=NCS
 W=32
 L=8
@@ -278,7 +277,7 @@ spiceprefix=X
 }
 T {eight N1 widths at eight times its current, so o sits at d1} 630 -50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -30 0 0 {name=l57 lab=pg}
-C {lab_pin.sym} 580 0 0 0 {name=l58 lab=g2}
+C {lab_pin.sym} 580 0 0 0 {name=l58 lab=STAGE_IN}
 C {lab_pin.sym} 620 30 0 0 {name=l59 lab=VSS}
 C {lab_pin.sym} 620 0 0 0 {name=l60 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=NINV
@@ -336,7 +335,7 @@ T {Start-up charge into o. Kept weak: a strong kick overshoots,
 and kick and release then relax against each other} 630 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -230 0 0 {name=l101 lab=VDD}
 C {lab_pin.sym} 580 -200 0 0 {name=l102 lab=sub}
-C {lab_pin.sym} 620 -170 0 0 {name=l103 lab=o}
+C {lab_pin.sym} 620 -170 0 0 {name=l103 lab=AMP_OUT}
 C {lab_pin.sym} 620 -200 0 0 {name=l104 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=NSA[1:0]
 W=1

@@ -1,5 +1,5 @@
 * ==============================================================================
-* static.sp  Current chain and array with every cell bit at zero
+* static.sp  Current chain and array, word A at full scale
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
@@ -18,11 +18,11 @@ vddio  vddio  0 {vddio}
 * ------------------------------------------------------------------------------
 * Trim code, range and cell gates
 * ------------------------------------------------------------------------------
-* With the LO held, a zero bit turns on P1 and N1 of each half cell and nothing
-* else, whatever the word's sign, so the cell logic is left out and its static
-* outputs come from the rails through a driver's resistance. Each half cell
-* then splits its current between the legs, and the summed pin current is the
-* whole array.
+* The LO is held with LO_I and LO_Q high, so a one bit of positive sign turns
+* on P1 alone and a zero bit turns on P1 and N1, and the cell logic is left
+* out. Its static outputs come from the rails through a driver's resistance.
+* Word A's cells carry a one bit (62 units, the 1-unit cell split), word B's a
+* zero bit, so the differential pin current is word A's full scale.
 vtrim4  trim4  0 {vdd*floor(code/16)}
 vtrim3  trim3  0 {vdd*(floor(code/8)-2*floor(code/16))}
 vtrim2  trim2  0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -48,14 +48,14 @@ rbal_n   vddio_n vddio 0.1
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
-xref    vdd 0 iref ashmap_ref
+xref    vdd 0 iref ref_amp ref_amp ashmap_ref
 xtrim   vdd 0 iref it trim4 trim3 trim2 trim1 trim0 trim_half ashmap_trimdac
 xbias   vdd vddio 0 im vb vcas ashmap_casbias
 xcore   vdd 0 outp outn vb vcas it im range iref_ext
-+ 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on
++ 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on
 + 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on
 + ashmap_core
-xbin_a  0 outp outn vb vcas 0 0 0 0 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on ashmap_binary
+xbin_a  0 outp outn vb vcas 0 0 0 0 0 0 on on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on ashmap_binary
 xbin_b  0 outp outn vb vcas 0 0 0 0 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on ashmap_binary
 cw_vb   vb 0 150f
 cw_vcas vcas 0 100f
