@@ -146,9 +146,9 @@ C {lab_pin.sym} 1180 -400 0 0 {name=l26 lab=VSS}
 C {lab_pin.sym} 1220 -370 0 0 {name=l27 lab=scs}
 C {lab_pin.sym} 1220 -400 0 0 {name=l28 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1
-W=80
+W=160
 L=4
-nf=8
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -159,15 +159,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {input pair, 320 um2 for 2 mV at 3 sigma} 30 -260 0 0 0.2 0.2 {}
+T {input pair, 640 um2 each. A larger pair loads the taps and costs phase margin} 30 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -230 0 0 {name=l29 lab=cs}
 C {lab_pin.sym} -20 -200 0 0 {name=l30 lab=ta}
 C {lab_pin.sym} 20 -170 0 0 {name=l31 lab=d1}
 C {lab_pin.sym} 20 -200 0 0 {name=l32 lab=cs}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=M2
-W=80
+W=160
 L=4
-nf=8
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -403,18 +403,18 @@ C {lab_pin.sym} 200 120 0 0 {name=l79 lab=b,r1m}
 C {lab_pin.sym} 200 180 0 0 {name=l80 lab=r1m,e2}
 C {lab_pin.sym} 180 150 0 0 {name=l81 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 0 500 0 0 {name=RAU[16:0]
-W=2
-L=10
+W=4
+L=21.2
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {CTAT, 24 units of 1.82 kohm, tap 7/24} 30 490 0 0 0.2 0.2 {}
+T {CTAT, 24 units of 1.82 kohm, tap 7/24. W = 4 um halves the tap mismatch, L = 21.2 um keeps the unit value of a 2 by 10 um unit} 30 490 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 470 0 0 {name=l82 lab=a,ra[15:0]}
 C {lab_pin.sym} 0 530 0 0 {name=l83 lab=ra[15:0],ta}
 C {lab_pin.sym} -20 500 0 0 {name=l84 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 0 650 0 0 {name=RAL[6:0]
-W=2
-L=10
+W=4
+L=21.2
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -422,8 +422,8 @@ C {lab_pin.sym} 0 620 0 0 {name=l85 lab=ta,ral[5:0]}
 C {lab_pin.sym} 0 680 0 0 {name=l86 lab=ral[5:0],VSS}
 C {lab_pin.sym} -20 650 0 0 {name=l87 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 200 500 0 0 {name=RBU[16:0]
-W=2
-L=10
+W=4
+L=21.2
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -431,8 +431,8 @@ C {lab_pin.sym} 200 470 0 0 {name=l88 lab=b,rb[15:0]}
 C {lab_pin.sym} 200 530 0 0 {name=l89 lab=rb[15:0],tb}
 C {lab_pin.sym} 180 500 0 0 {name=l90 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 200 650 0 0 {name=RBL[6:0]
-W=2
-L=10
+W=4
+L=21.2
 model=res_high_po
 spiceprefix=X
 mult=1}
