@@ -5,8 +5,10 @@ V {}
 S {}
 E {}
 T {ashmap_trimdac  5-bit trim current DAC} -300 -520 0 0 0.5 0.5 {}
-T {Unit source 8/4 at IREF/16. Every branch is source, switch, cascode. The switch sits under the cascode,
-so its gate keeps a full VDD drive at every IT level} -300 -470 0 0 0.25 0.25 {}
+T {IT = IREF (40 + code)/52, plus IREF/104 with TRIM_HALF. Unit source 8/4 at IREF/13, one LSB is a quarter unit.
+Every branch is source, switch, cascode. The switch sits under the cascode, so its gate keeps a full VDD drive at every IT level.
+Bits 1 and 0 and the half LSB each take one whole unit and split it between equal cascodes, one to IT and the rest to VDD,
+so the fractions rest on matching alone} -300 -470 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -380 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -340 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -300 0 0 {name=p3 lab=IREF}
@@ -24,67 +26,10 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 T {self-biased cascode, 0.35 V at 64.5 uA} 30 -310 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 -330 0 0 {name=l1 lab=IREF,rb[1:0]}
-C {lab_pin.sym} 0 -270 0 0 {name=l2 lab=rb[1:0],vgn}
-C {lab_pin.sym} -20 -300 0 0 {name=l3 lab=VSS}
+C {lab_pin.sym} 0 -330 0 0 {name=l1000 lab=IREF,rb[1:0]}
+C {lab_pin.sym} 0 -270 0 0 {name=l1001 lab=rb[1:0],vgn}
+C {lab_pin.sym} -20 -300 0 0 {name=l1002 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=MIC
-W=128
-L=2
-nf=16
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-T {input cascode, 16 cascode units} 30 -200 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 -180 0 0 {name=l4 lab=vgn}
-C {lab_pin.sym} -20 -150 0 0 {name=l5 lab=IREF}
-C {lab_pin.sym} 20 -120 0 0 {name=l6 lab=xin}
-C {lab_pin.sym} 20 -150 0 0 {name=l7 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MIS
-W=32
-L=0.15
-nf=8
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-T {always-on copy of the branch switch} 30 -50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 -30 0 0 {name=l8 lab=xin}
-C {lab_pin.sym} -20 0 0 0 {name=l9 lab=VDD}
-C {lab_pin.sym} 20 30 0 0 {name=l10 lab=sin}
-C {lab_pin.sym} 20 0 0 0 {name=l11 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MIN[15:0]
-W=8
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-T {input, 16 units} 30 100 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 120 0 0 {name=l12 lab=sin}
-C {lab_pin.sym} -20 150 0 0 {name=l13 lab=vgn}
-C {lab_pin.sym} 20 180 0 0 {name=l14 lab=VSS}
-C {lab_pin.sym} 20 150 0 0 {name=l15 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -150 0 0 {name=CF
 W=104
 L=2
 nf=13
@@ -98,12 +43,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {fixed 52/64} 230 -200 0 0 0.2 0.2 {}
-C {lab_pin.sym} 220 -180 0 0 {name=l16 lab=IT}
-C {lab_pin.sym} 180 -150 0 0 {name=l17 lab=IREF}
-C {lab_pin.sym} 220 -120 0 0 {name=l18 lab=cf}
-C {lab_pin.sym} 220 -150 0 0 {name=l19 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=SF
+T {input cascode, 13 cascode units} 30 -200 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -180 0 0 {name=l1 lab=vgn}
+C {lab_pin.sym} -20 -150 0 0 {name=l2 lab=IREF}
+C {lab_pin.sym} 20 -120 0 0 {name=l3 lab=xin}
+C {lab_pin.sym} 20 -150 0 0 {name=l4 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MIS
 W=26
 L=0.15
 nf=4
@@ -117,11 +62,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -30 0 0 {name=l20 lab=cf}
-C {lab_pin.sym} 180 0 0 0 {name=l21 lab=VDD}
-C {lab_pin.sym} 220 30 0 0 {name=l22 lab=sf}
-C {lab_pin.sym} 220 0 0 0 {name=l23 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 150 0 0 {name=MF[12:0]
+T {always-on copy of the branch switch, 2 um a unit} 30 -50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=xin}
+C {lab_pin.sym} -20 0 0 0 {name=l6 lab=VDD}
+C {lab_pin.sym} 20 30 0 0 {name=l7 lab=sin}
+C {lab_pin.sym} 20 0 0 0 {name=l8 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MIN[12:0]
 W=8
 L=4
 nf=1
@@ -135,10 +81,66 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 220 120 0 0 {name=l24 lab=sf}
-C {lab_pin.sym} 180 150 0 0 {name=l25 lab=vgn}
-C {lab_pin.sym} 220 180 0 0 {name=l26 lab=VSS}
-C {lab_pin.sym} 220 150 0 0 {name=l27 lab=VSS}
+T {input, 13 units} 30 100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 120 0 0 {name=l9 lab=sin}
+C {lab_pin.sym} -20 150 0 0 {name=l10 lab=vgn}
+C {lab_pin.sym} 20 180 0 0 {name=l11 lab=VSS}
+C {lab_pin.sym} 20 150 0 0 {name=l12 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -150 0 0 {name=CF
+W=80
+L=2
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {fixed 40/52, ten units} 230 -200 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 -180 0 0 {name=l13 lab=IT}
+C {lab_pin.sym} 180 -150 0 0 {name=l14 lab=IREF}
+C {lab_pin.sym} 220 -120 0 0 {name=l15 lab=cf}
+C {lab_pin.sym} 220 -150 0 0 {name=l16 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=SF
+W=20
+L=0.15
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -30 0 0 {name=l17 lab=cf}
+C {lab_pin.sym} 180 0 0 0 {name=l18 lab=VDD}
+C {lab_pin.sym} 220 30 0 0 {name=l19 lab=sf}
+C {lab_pin.sym} 220 0 0 0 {name=l20 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 150 0 0 {name=MF[9:0]
+W=8
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 120 0 0 {name=l21 lab=sf}
+C {lab_pin.sym} 180 150 0 0 {name=l22 lab=vgn}
+C {lab_pin.sym} 220 180 0 0 {name=l23 lab=VSS}
+C {lab_pin.sym} 220 150 0 0 {name=l24 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -150 0 0 {name=C4
 W=32
 L=2
@@ -153,15 +155,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {bit 4, 16/64} 430 -200 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 -180 0 0 {name=l28 lab=IT}
-C {lab_pin.sym} 380 -150 0 0 {name=l29 lab=IREF}
-C {lab_pin.sym} 420 -120 0 0 {name=l30 lab=c4}
-C {lab_pin.sym} 420 -150 0 0 {name=l31 lab=VSS}
+T {bit 4, 16/52} 430 -200 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 -180 0 0 {name=l25 lab=IT}
+C {lab_pin.sym} 380 -150 0 0 {name=l26 lab=IREF}
+C {lab_pin.sym} 420 -120 0 0 {name=l27 lab=c4}
+C {lab_pin.sym} 420 -150 0 0 {name=l28 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=S4
 W=8
 L=0.15
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -172,10 +174,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -30 0 0 {name=l32 lab=c4}
-C {lab_pin.sym} 380 0 0 0 {name=l33 lab=TRIM4}
-C {lab_pin.sym} 420 30 0 0 {name=l34 lab=s4}
-C {lab_pin.sym} 420 0 0 0 {name=l35 lab=VSS}
+C {lab_pin.sym} 420 -30 0 0 {name=l29 lab=c4}
+C {lab_pin.sym} 380 0 0 0 {name=l30 lab=TRIM4}
+C {lab_pin.sym} 420 30 0 0 {name=l31 lab=s4}
+C {lab_pin.sym} 420 0 0 0 {name=l32 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=M4[3:0]
 W=8
 L=4
@@ -190,10 +192,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 120 0 0 {name=l36 lab=s4}
-C {lab_pin.sym} 380 150 0 0 {name=l37 lab=vgn}
-C {lab_pin.sym} 420 180 0 0 {name=l38 lab=VSS}
-C {lab_pin.sym} 420 150 0 0 {name=l39 lab=VSS}
+C {lab_pin.sym} 420 120 0 0 {name=l33 lab=s4}
+C {lab_pin.sym} 380 150 0 0 {name=l34 lab=vgn}
+C {lab_pin.sym} 420 180 0 0 {name=l35 lab=VSS}
+C {lab_pin.sym} 420 150 0 0 {name=l36 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -150 0 0 {name=C3
 W=16
 L=2
@@ -208,15 +210,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {bit 3, 8/64} 630 -200 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 -180 0 0 {name=l40 lab=IT}
-C {lab_pin.sym} 580 -150 0 0 {name=l41 lab=IREF}
-C {lab_pin.sym} 620 -120 0 0 {name=l42 lab=c3}
-C {lab_pin.sym} 620 -150 0 0 {name=l43 lab=VSS}
+T {bit 3, 8/52} 630 -200 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 -180 0 0 {name=l37 lab=IT}
+C {lab_pin.sym} 580 -150 0 0 {name=l38 lab=IREF}
+C {lab_pin.sym} 620 -120 0 0 {name=l39 lab=c3}
+C {lab_pin.sym} 620 -150 0 0 {name=l40 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=S3
 W=4
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -227,10 +229,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 -30 0 0 {name=l44 lab=c3}
-C {lab_pin.sym} 580 0 0 0 {name=l45 lab=TRIM3}
-C {lab_pin.sym} 620 30 0 0 {name=l46 lab=s3}
-C {lab_pin.sym} 620 0 0 0 {name=l47 lab=VSS}
+C {lab_pin.sym} 620 -30 0 0 {name=l41 lab=c3}
+C {lab_pin.sym} 580 0 0 0 {name=l42 lab=TRIM3}
+C {lab_pin.sym} 620 30 0 0 {name=l43 lab=s3}
+C {lab_pin.sym} 620 0 0 0 {name=l44 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=M3[1:0]
 W=8
 L=4
@@ -245,10 +247,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 120 0 0 {name=l48 lab=s3}
-C {lab_pin.sym} 580 150 0 0 {name=l49 lab=vgn}
-C {lab_pin.sym} 620 180 0 0 {name=l50 lab=VSS}
-C {lab_pin.sym} 620 150 0 0 {name=l51 lab=VSS}
+C {lab_pin.sym} 620 120 0 0 {name=l45 lab=s3}
+C {lab_pin.sym} 580 150 0 0 {name=l46 lab=vgn}
+C {lab_pin.sym} 620 180 0 0 {name=l47 lab=VSS}
+C {lab_pin.sym} 620 150 0 0 {name=l48 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -150 0 0 {name=C2
 W=8
 L=2
@@ -263,11 +265,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {bit 2, 4/64} 830 -200 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 -180 0 0 {name=l52 lab=IT}
-C {lab_pin.sym} 780 -150 0 0 {name=l53 lab=IREF}
-C {lab_pin.sym} 820 -120 0 0 {name=l54 lab=c2}
-C {lab_pin.sym} 820 -150 0 0 {name=l55 lab=VSS}
+T {bit 2, 4/52} 830 -200 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 -180 0 0 {name=l49 lab=IT}
+C {lab_pin.sym} 780 -150 0 0 {name=l50 lab=IREF}
+C {lab_pin.sym} 820 -120 0 0 {name=l51 lab=c2}
+C {lab_pin.sym} 820 -150 0 0 {name=l52 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=S2
 W=2
 L=0.15
@@ -282,10 +284,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 820 -30 0 0 {name=l56 lab=c2}
-C {lab_pin.sym} 780 0 0 0 {name=l57 lab=TRIM2}
-C {lab_pin.sym} 820 30 0 0 {name=l58 lab=s2}
-C {lab_pin.sym} 820 0 0 0 {name=l59 lab=VSS}
+C {lab_pin.sym} 820 -30 0 0 {name=l53 lab=c2}
+C {lab_pin.sym} 780 0 0 0 {name=l54 lab=TRIM2}
+C {lab_pin.sym} 820 30 0 0 {name=l55 lab=s2}
+C {lab_pin.sym} 820 0 0 0 {name=l56 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=M2
 W=8
 L=4
@@ -300,13 +302,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 820 120 0 0 {name=l60 lab=s2}
-C {lab_pin.sym} 780 150 0 0 {name=l61 lab=vgn}
-C {lab_pin.sym} 820 180 0 0 {name=l62 lab=VSS}
-C {lab_pin.sym} 820 150 0 0 {name=l63 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -150 0 0 {name=C1
+C {lab_pin.sym} 820 120 0 0 {name=l57 lab=s2}
+C {lab_pin.sym} 780 150 0 0 {name=l58 lab=vgn}
+C {lab_pin.sym} 820 180 0 0 {name=l59 lab=VSS}
+C {lab_pin.sym} 820 150 0 0 {name=l60 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -150 0 0 {name=C1[1:0]
 W=4
-L=2
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -318,50 +320,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {bit 1, 2/64, two units in series} 1030 -200 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1020 -180 0 0 {name=l64 lab=IT}
-C {lab_pin.sym} 980 -150 0 0 {name=l65 lab=IREF}
-C {lab_pin.sym} 1020 -120 0 0 {name=l66 lab=c1}
-C {lab_pin.sym} 1020 -150 0 0 {name=l67 lab=VSS}
+T {bit 1, 2/52: one unit split in two, 8/4 in all. L = 4 um because at L = 2 um
+the cascodes draining to VDD, 0.6 to 0.8 V higher, took 7 to 10 % of the half LSB} 1030 -200 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 -180 0 0 {name=l61 lab=IT,VDD}
+C {lab_pin.sym} 980 -150 0 0 {name=l62 lab=IREF}
+C {lab_pin.sym} 1020 -120 0 0 {name=l63 lab=c1}
+C {lab_pin.sym} 1020 -150 0 0 {name=l64 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=S1
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1020 -30 0 0 {name=l68 lab=c1}
-C {lab_pin.sym} 980 0 0 0 {name=l69 lab=TRIM1}
-C {lab_pin.sym} 1020 30 0 0 {name=l70 lab=s1}
-C {lab_pin.sym} 1020 0 0 0 {name=l71 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 150 0 0 {name=M1[1:0]
-W=8
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1020 120 0 0 {name=l72 lab=s1,s1m}
-C {lab_pin.sym} 980 150 0 0 {name=l73 lab=vgn}
-C {lab_pin.sym} 1020 180 0 0 {name=l74 lab=s1m,VSS}
-C {lab_pin.sym} 1020 150 0 0 {name=l75 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -150 0 0 {name=C0
 W=2
-L=2
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -373,13 +340,49 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {bit 0, 1/64, four units in series} 1230 -200 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 -180 0 0 {name=l76 lab=IT}
-C {lab_pin.sym} 1180 -150 0 0 {name=l77 lab=IREF}
-C {lab_pin.sym} 1220 -120 0 0 {name=l78 lab=c0}
-C {lab_pin.sym} 1220 -150 0 0 {name=l79 lab=VSS}
+C {lab_pin.sym} 1020 -30 0 0 {name=l65 lab=c1}
+C {lab_pin.sym} 980 0 0 0 {name=l66 lab=TRIM1}
+C {lab_pin.sym} 1020 30 0 0 {name=l67 lab=s1}
+C {lab_pin.sym} 1020 0 0 0 {name=l68 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 150 0 0 {name=M1
+W=8
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 120 0 0 {name=l69 lab=s1}
+C {lab_pin.sym} 980 150 0 0 {name=l70 lab=vgn}
+C {lab_pin.sym} 1020 180 0 0 {name=l71 lab=VSS}
+C {lab_pin.sym} 1020 150 0 0 {name=l72 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -150 0 0 {name=C0[3:0]
+W=2
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {bit 0, 1/52: one unit split in four} 1230 -200 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 -180 0 0 {name=l73 lab=IT,VDD,VDD,VDD}
+C {lab_pin.sym} 1180 -150 0 0 {name=l74 lab=IREF}
+C {lab_pin.sym} 1220 -120 0 0 {name=l75 lab=c0}
+C {lab_pin.sym} 1220 -150 0 0 {name=l76 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=S0
-W=0.5
+W=2
 L=0.15
 nf=1
 mult=1
@@ -392,11 +395,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 -30 0 0 {name=l80 lab=c0}
-C {lab_pin.sym} 1180 0 0 0 {name=l81 lab=TRIM0}
-C {lab_pin.sym} 1220 30 0 0 {name=l82 lab=s0}
-C {lab_pin.sym} 1220 0 0 0 {name=l83 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 150 0 0 {name=M0[3:0]
+C {lab_pin.sym} 1220 -30 0 0 {name=l77 lab=c0}
+C {lab_pin.sym} 1180 0 0 0 {name=l78 lab=TRIM0}
+C {lab_pin.sym} 1220 30 0 0 {name=l79 lab=s0}
+C {lab_pin.sym} 1220 0 0 0 {name=l80 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 150 0 0 {name=M0
 W=8
 L=4
 nf=1
@@ -410,13 +413,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 120 0 0 {name=l84 lab=s0,s0m[2:0]}
-C {lab_pin.sym} 1180 150 0 0 {name=l85 lab=vgn}
-C {lab_pin.sym} 1220 180 0 0 {name=l86 lab=s0m[2:0],VSS}
-C {lab_pin.sym} 1220 150 0 0 {name=l87 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -150 0 0 {name=CH
+C {lab_pin.sym} 1220 120 0 0 {name=l81 lab=s0}
+C {lab_pin.sym} 1180 150 0 0 {name=l82 lab=vgn}
+C {lab_pin.sym} 1220 180 0 0 {name=l83 lab=VSS}
+C {lab_pin.sym} 1220 150 0 0 {name=l84 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -150 0 0 {name=CH[7:0]
 W=1
-L=2
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -428,14 +431,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {Half LSB, 1/128, eight units in series.
-Narrow sources fell 30% short of their share.} 1430 -200 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1420 -180 0 0 {name=l88 lab=IT}
-C {lab_pin.sym} 1380 -150 0 0 {name=l89 lab=IREF}
-C {lab_pin.sym} 1420 -120 0 0 {name=l90 lab=ch}
-C {lab_pin.sym} 1420 -150 0 0 {name=l91 lab=VSS}
+T {half LSB, 1/104: one unit split in eight} 1430 -200 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 -180 0 0 {name=l85 lab=IT,VDD,VDD,VDD,VDD,VDD,VDD,VDD}
+C {lab_pin.sym} 1380 -150 0 0 {name=l86 lab=IREF}
+C {lab_pin.sym} 1420 -120 0 0 {name=l87 lab=ch}
+C {lab_pin.sym} 1420 -150 0 0 {name=l88 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=SH
-W=0.5
+W=2
 L=0.15
 nf=1
 mult=1
@@ -448,11 +450,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1420 -30 0 0 {name=l92 lab=ch}
-C {lab_pin.sym} 1380 0 0 0 {name=l93 lab=TRIM_HALF}
-C {lab_pin.sym} 1420 30 0 0 {name=l94 lab=sh}
-C {lab_pin.sym} 1420 0 0 0 {name=l95 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 150 0 0 {name=MH[7:0]
+C {lab_pin.sym} 1420 -30 0 0 {name=l89 lab=ch}
+C {lab_pin.sym} 1380 0 0 0 {name=l90 lab=TRIM_HALF}
+C {lab_pin.sym} 1420 30 0 0 {name=l91 lab=sh}
+C {lab_pin.sym} 1420 0 0 0 {name=l92 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 150 0 0 {name=MH
 W=8
 L=4
 nf=1
@@ -466,7 +468,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1420 120 0 0 {name=l96 lab=sh,shm[6:0]}
-C {lab_pin.sym} 1380 150 0 0 {name=l97 lab=vgn}
-C {lab_pin.sym} 1420 180 0 0 {name=l98 lab=shm[6:0],VSS}
-C {lab_pin.sym} 1420 150 0 0 {name=l99 lab=VSS}
+C {lab_pin.sym} 1420 120 0 0 {name=l93 lab=sh}
+C {lab_pin.sym} 1380 150 0 0 {name=l94 lab=vgn}
+C {lab_pin.sym} 1420 180 0 0 {name=l95 lab=VSS}
+C {lab_pin.sym} 1420 150 0 0 {name=l96 lab=VSS}
