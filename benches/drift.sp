@@ -25,61 +25,39 @@ option klu
 
 * Loop state lives in the const plot, because each analysis opens a new plot.
 op
-let vsup = v(vdd)
 setplot const
-let vsup = op1.vsup
+let vsup = op1.vdd
 let target = 8 * 16.129e-6
 let result = 0
 let weight = 16
 let fs = vector(3)
 option temp = 27
 
-* SAR on operating points
-while weight ge 1
-  let trial = result + weight
-  let bits = trial
-  let b4 = floor(bits / 16)
-  let b3 = floor(bits / 8) - 2 * floor(bits / 16)
-  let b2 = floor(bits / 4) - 2 * floor(bits / 8)
-  let b1 = floor(bits / 2) - 2 * floor(bits / 4)
-  let b0 = bits - 2 * floor(bits / 2)
-  let level = b4 * vsup
-  alter vtrim4 = $&level
-  let level = b3 * vsup
-  alter vtrim3 = $&level
-  let level = b2 * vsup
-  alter vtrim2 = $&level
-  let level = b1 * vsup
-  alter vtrim1 = $&level
-  let level = b0 * vsup
-  alter vtrim0 = $&level
-  op
-  set oplot = $curplot
-  setplot const
-  let irep = {$oplot}.i(vsense_s)
-  if irep lt target
-    let result = trial
+* Five trials, then a sixth pass that applies the kept code
+let pass = 0
+while pass lt 6
+  let bits = result
+  if pass lt 5
+    let bits = result + weight
   end
-  let weight = floor(weight / 2)
+  foreach k 0 1 2 3 4
+    let level = vsup * (floor(bits / 2^$k) - 2 * floor(bits / 2^($k + 1)))
+    alter vtrim$k = $&level
+  end
+  if pass lt 5
+    op
+    set oplot = $curplot
+    setplot const
+    let irep = {$oplot}.i(vsense_s)
+    if irep lt target
+      let result = bits
+    end
+    let weight = floor(weight / 2)
+  end
+  let pass = pass + 1
 end
 
 * Frozen code with the half LSB, over temperature
-let bits = result
-let b4 = floor(bits / 16)
-let b3 = floor(bits / 8) - 2 * floor(bits / 16)
-let b2 = floor(bits / 4) - 2 * floor(bits / 8)
-let b1 = floor(bits / 2) - 2 * floor(bits / 4)
-let b0 = bits - 2 * floor(bits / 2)
-let level = b4 * vsup
-alter vtrim4 = $&level
-let level = b3 * vsup
-alter vtrim3 = $&level
-let level = b2 * vsup
-alter vtrim2 = $&level
-let level = b1 * vsup
-alter vtrim1 = $&level
-let level = b0 * vsup
-alter vtrim0 = $&level
 alter vhalf = $&vsup
 let n = 0
 foreach t -40 27 125
@@ -87,7 +65,7 @@ foreach t -40 27 125
   op
   set oplot = $curplot
   setplot const
-  let fs[n] = -({$oplot}.i(vsense_p) + {$oplot}.i(vsense_n)) * 62 / 126
+  let fs[n] = {$oplot}.i(vsense_n) - {$oplot}.i(vsense_p)
   let n = n + 1
 end
 

@@ -7,7 +7,7 @@ E {}
 T {ashmap_trimdac  5-bit trim current DAC} -300 -520 0 0 0.5 0.5 {}
 T {IT = IREF (40 + code)/52, plus IREF/104 with TRIM_HALF. Unit source 8/4 at IREF/13, one LSB is a quarter unit.
 Every branch is source, switch, cascode. The switch sits under the cascode, so its gate keeps a full VDD drive at every IT level.
-Bits 1 and 0 and the half LSB each take one whole unit and split it between equal cascodes, one to IT and the rest to VDD,
+Bits 1 and 0 and the half LSB each take one whole unit and split it between equal cascodes, one to IT and the rest to a dump load,
 so the fractions rest on matching alone} -300 -470 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -380 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -340 0 0 {name=p2 lab=VSS}
@@ -306,6 +306,26 @@ C {lab_pin.sym} 820 120 0 0 {name=l57 lab=s2}
 C {lab_pin.sym} 780 150 0 0 {name=l58 lab=vgn}
 C {lab_pin.sym} 820 180 0 0 {name=l59 lab=VSS}
 C {lab_pin.sym} 820 150 0 0 {name=l60 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -300 0 0 {name=PD1
+W=1.7
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+T {dump load, lvt, near the current density of the range mirror input on IT,
+so that every cascode of a split sees about the same VDS} 1030 -350 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 -330 0 0 {name=l61 lab=VDD}
+C {lab_pin.sym} 980 -300 0 0 {name=l62 lab=d1}
+C {lab_pin.sym} 1020 -270 0 0 {name=l63 lab=d1}
+C {lab_pin.sym} 1020 -300 0 0 {name=l64 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -150 0 0 {name=C1[1:0]
 W=4
 L=4
@@ -320,12 +340,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {bit 1, 2/52: one unit split in two, 8/4 in all. L = 4 um because at L = 2 um
-the cascodes draining to VDD, 0.6 to 0.8 V higher, took 7 to 10 % of the half LSB} 1030 -200 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1020 -180 0 0 {name=l61 lab=IT,VDD}
-C {lab_pin.sym} 980 -150 0 0 {name=l62 lab=IREF}
-C {lab_pin.sym} 1020 -120 0 0 {name=l63 lab=c1}
-C {lab_pin.sym} 1020 -150 0 0 {name=l64 lab=VSS}
+T {bit 1, 2/52: one unit split in two, 8/4 in all. With the dumped cascodes drained to VDD,
+0.6 to 0.8 V above IT, the half LSB came out 7 to 10 % short at L = 2 um, 3 to 5 % at L = 4 um} 1030 -200 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 -180 0 0 {name=l65 lab=IT,d1}
+C {lab_pin.sym} 980 -150 0 0 {name=l66 lab=IREF}
+C {lab_pin.sym} 1020 -120 0 0 {name=l67 lab=c1}
+C {lab_pin.sym} 1020 -150 0 0 {name=l68 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=S1
 W=2
 L=0.15
@@ -340,10 +360,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 -30 0 0 {name=l65 lab=c1}
-C {lab_pin.sym} 980 0 0 0 {name=l66 lab=TRIM1}
-C {lab_pin.sym} 1020 30 0 0 {name=l67 lab=s1}
-C {lab_pin.sym} 1020 0 0 0 {name=l68 lab=VSS}
+C {lab_pin.sym} 1020 -30 0 0 {name=l69 lab=c1}
+C {lab_pin.sym} 980 0 0 0 {name=l70 lab=TRIM1}
+C {lab_pin.sym} 1020 30 0 0 {name=l71 lab=s1}
+C {lab_pin.sym} 1020 0 0 0 {name=l72 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 150 0 0 {name=M1
 W=8
 L=4
@@ -358,10 +378,28 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 120 0 0 {name=l69 lab=s1}
-C {lab_pin.sym} 980 150 0 0 {name=l70 lab=vgn}
-C {lab_pin.sym} 1020 180 0 0 {name=l71 lab=VSS}
-C {lab_pin.sym} 1020 150 0 0 {name=l72 lab=VSS}
+C {lab_pin.sym} 1020 120 0 0 {name=l73 lab=s1}
+C {lab_pin.sym} 980 150 0 0 {name=l74 lab=vgn}
+C {lab_pin.sym} 1020 180 0 0 {name=l75 lab=VSS}
+C {lab_pin.sym} 1020 150 0 0 {name=l76 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -300 0 0 {name=PD0
+W=2.5
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 -330 0 0 {name=l77 lab=VDD}
+C {lab_pin.sym} 1180 -300 0 0 {name=l78 lab=d0}
+C {lab_pin.sym} 1220 -270 0 0 {name=l79 lab=d0}
+C {lab_pin.sym} 1220 -300 0 0 {name=l80 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -150 0 0 {name=C0[3:0]
 W=2
 L=4
@@ -377,10 +415,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 T {bit 0, 1/52: one unit split in four} 1230 -200 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 -180 0 0 {name=l73 lab=IT,VDD,VDD,VDD}
-C {lab_pin.sym} 1180 -150 0 0 {name=l74 lab=IREF}
-C {lab_pin.sym} 1220 -120 0 0 {name=l75 lab=c0}
-C {lab_pin.sym} 1220 -150 0 0 {name=l76 lab=VSS}
+C {lab_pin.sym} 1220 -180 0 0 {name=l81 lab=IT,d0,d0,d0}
+C {lab_pin.sym} 1180 -150 0 0 {name=l82 lab=IREF}
+C {lab_pin.sym} 1220 -120 0 0 {name=l83 lab=c0}
+C {lab_pin.sym} 1220 -150 0 0 {name=l84 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=S0
 W=2
 L=0.15
@@ -395,10 +433,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 -30 0 0 {name=l77 lab=c0}
-C {lab_pin.sym} 1180 0 0 0 {name=l78 lab=TRIM0}
-C {lab_pin.sym} 1220 30 0 0 {name=l79 lab=s0}
-C {lab_pin.sym} 1220 0 0 0 {name=l80 lab=VSS}
+C {lab_pin.sym} 1220 -30 0 0 {name=l85 lab=c0}
+C {lab_pin.sym} 1180 0 0 0 {name=l86 lab=TRIM0}
+C {lab_pin.sym} 1220 30 0 0 {name=l87 lab=s0}
+C {lab_pin.sym} 1220 0 0 0 {name=l88 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 150 0 0 {name=M0
 W=8
 L=4
@@ -413,10 +451,28 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 120 0 0 {name=l81 lab=s0}
-C {lab_pin.sym} 1180 150 0 0 {name=l82 lab=vgn}
-C {lab_pin.sym} 1220 180 0 0 {name=l83 lab=VSS}
-C {lab_pin.sym} 1220 150 0 0 {name=l84 lab=VSS}
+C {lab_pin.sym} 1220 120 0 0 {name=l89 lab=s0}
+C {lab_pin.sym} 1180 150 0 0 {name=l90 lab=vgn}
+C {lab_pin.sym} 1220 180 0 0 {name=l91 lab=VSS}
+C {lab_pin.sym} 1220 150 0 0 {name=l92 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -300 0 0 {name=PDH
+W=3
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 -330 0 0 {name=l93 lab=VDD}
+C {lab_pin.sym} 1380 -300 0 0 {name=l94 lab=dh}
+C {lab_pin.sym} 1420 -270 0 0 {name=l95 lab=dh}
+C {lab_pin.sym} 1420 -300 0 0 {name=l96 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -150 0 0 {name=CH[7:0]
 W=1
 L=4
@@ -432,10 +488,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 T {half LSB, 1/104: one unit split in eight} 1430 -200 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1420 -180 0 0 {name=l85 lab=IT,VDD,VDD,VDD,VDD,VDD,VDD,VDD}
-C {lab_pin.sym} 1380 -150 0 0 {name=l86 lab=IREF}
-C {lab_pin.sym} 1420 -120 0 0 {name=l87 lab=ch}
-C {lab_pin.sym} 1420 -150 0 0 {name=l88 lab=VSS}
+C {lab_pin.sym} 1420 -180 0 0 {name=l97 lab=IT,dh,dh,dh,dh,dh,dh,dh}
+C {lab_pin.sym} 1380 -150 0 0 {name=l98 lab=IREF}
+C {lab_pin.sym} 1420 -120 0 0 {name=l99 lab=ch}
+C {lab_pin.sym} 1420 -150 0 0 {name=l100 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=SH
 W=2
 L=0.15
@@ -450,10 +506,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1420 -30 0 0 {name=l89 lab=ch}
-C {lab_pin.sym} 1380 0 0 0 {name=l90 lab=TRIM_HALF}
-C {lab_pin.sym} 1420 30 0 0 {name=l91 lab=sh}
-C {lab_pin.sym} 1420 0 0 0 {name=l92 lab=VSS}
+C {lab_pin.sym} 1420 -30 0 0 {name=l101 lab=ch}
+C {lab_pin.sym} 1380 0 0 0 {name=l102 lab=TRIM_HALF}
+C {lab_pin.sym} 1420 30 0 0 {name=l103 lab=sh}
+C {lab_pin.sym} 1420 0 0 0 {name=l104 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 150 0 0 {name=MH
 W=8
 L=4
@@ -468,7 +524,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1420 120 0 0 {name=l93 lab=sh}
-C {lab_pin.sym} 1380 150 0 0 {name=l94 lab=vgn}
-C {lab_pin.sym} 1420 180 0 0 {name=l95 lab=VSS}
-C {lab_pin.sym} 1420 150 0 0 {name=l96 lab=VSS}
+C {lab_pin.sym} 1420 120 0 0 {name=l105 lab=sh}
+C {lab_pin.sym} 1380 150 0 0 {name=l106 lab=vgn}
+C {lab_pin.sym} 1420 180 0 0 {name=l107 lab=VSS}
+C {lab_pin.sym} 1420 150 0 0 {name=l108 lab=VSS}
