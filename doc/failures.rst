@@ -74,6 +74,50 @@ fix are given for each, grouped by block.
    * - Tian's loop gain read 89 degrees of margin at tt.
      - The probe current entered the formula with the wrong sign.
      - Sign corrected; the loop gain falls to -60 dB at high frequency.
+   * - The reference carried a 0 V source, Vloop, as the loop-break point of
+       the refloop bench.
+     - Tian's probe needs a break point, and the cell kept it as an ideal
+       element that the layout would not have.
+     - The cell brings the amplifier output and the second stage's gate out
+       as AMP_OUT and STAGE_IN. The top level joins them by a node, the
+       refloop bench through its probe. Phase margin (71.3 degrees) and
+       start-up (2.47 us) at tt did not move.
+   * - Half LSB still 0.44 LSB after the series stacks.
+     - A stack of units in series is not an exact fraction of a unit.
+     - Bits 1 and 0 and the half LSB each take one whole unit and split it
+       between 2, 4 or 8 equal cascodes, one to IT.
+   * - Half LSB of the split branch at 0.451 to 0.471 LSB with L = 2 um
+       cascodes, 0.474 to 0.487 LSB with L = 4 um.
+     - The cascodes that dump their share drained to VDD, 0.6 to 0.8 V above
+       IT, and took more than their share.
+     - Each split dumps into its own low-VT diode near the current density
+       of the range mirror input. The half LSB is 0.494 to 0.499 LSB and the
+       DNL within 0.03 LSB at the three corners (DAC alone, ideal 64.5 uA
+       input).
+   * - Untrimmed full scale spread 4.1 % (1 sigma) at tt, enough to leave
+       the widened span at ff_hot.
+     - An amplifier offset of 0.61 mV (1 sigma) and the tap ratios of the
+       two dividers, whose 2 by 10 um units match to 0.6 %, act alike
+       through the tap, at 3.8 % of IREF a millivolt.
+     - Input pair of 640 um2 a device (0.49 mV) and divider units of 4 by
+       21.2 um. IREF spreads 2.9 % (1 sigma) instead of 3.7 % over 30 seeds
+       at tt (reference and trim DAC alone), and the span margin is at least
+       1.99 LSB over the ratio bench's 90 samples.
+   * - Input pair of 1280 um2 a device: 48 degrees of phase margin and
+       4.90 us of start-up at ss_cold.
+     - The pair's gate capacitance on the taps adds a pole.
+     - Pair of 640 um2 (60 degrees, 3.76 us at ss_cold).
+   * - Mirror units of L = 2 um for matching, with that pair and larger
+       loads: phase margin 11 to 25 degrees.
+     - Four times the gate capacitance on pg brings its pole down to the
+       unity-gain frequency.
+     - Mirror units stay at L = 1 um. Moving the dominant pole onto a
+       larger second stage (L = 16 um) restored 60 degrees but took 7.5 us
+       to start at ss_cold, and a stronger kick overshot to 145 uA and did
+       not settle at ff_hot.
+   * - Load devices of 128 um2 on the first stage: 29 degrees at ss_cold.
+     - The mirror pole at d1 falls with the larger load.
+     - Loads stay at 4 by 8 um.
 
 2.3 Comparator
 --------------
@@ -106,6 +150,14 @@ fix are given for each, grouped by block.
    * - 165 nA error at the high range.
      - The replica current was read with S away from the trip level.
      - The replica is read at the end of the last trial's hold.
+   * - Low-range search at ff_hot ends at code 9 with the IREF/52 trim DAC,
+       a full scale of 1.114 mA (trim bench).
+     - With the replica about 8 % above IREF_EXT, S relaxes in a 170 ns
+       sawtooth between 0.65 and 1.2 V through hold and integration, so the
+       strobe's decision depends on its phase. The first-cut trim DAC's
+       code-8 trial shows the same sawtooth and was read the right way by
+       chance.
+     - Open: the lower clamp of the sense node.
 
 2.4 Benches and tools
 ---------------------
@@ -138,3 +190,10 @@ fix are given for each, grouped by block.
        beside them.
      - The netlist is complete, but the exit code reports a pin check.
      - The Makefile checks the netlist's .subckt and .ends lines instead.
+   * - range_ratio_mismatch reads 3.8997 at ss_cold (sample 18) with the
+       first-cut reference and trim DAC once the ratio bench steers word A,
+       and 3.9207 (sample 2) with the new ones.
+     - One word's 62 units average less array mismatch than the 126 units
+       of the split state that the bench read before, and the ratio spreads
+       most at ss_cold (1.1 % at 1 sigma, against 0.6 % at tt).
+     - Open: the range mirror and array matching at ss_cold.
