@@ -11,7 +11,7 @@ PYTHON     ?= python3
 LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic test clean bench-% crossed-%
+.PHONY: all netlists logic test clean stimulus bench-% crossed-% design-%
 
 all: netlists logic
 
@@ -69,8 +69,22 @@ bench-%: all
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 # Crossed corners, run by hand and recorded in the design failures document
+JOBS ?= 2
 crossed-%: all
-	signoff sim signoff/crossed/ashmapbias_crossed.toml $* --out build/signoff/crossed-$*
+	signoff sim signoff/crossed/ashmapbias_crossed.toml $* -j $(JOBS) --out build/signoff/crossed-$*
+
+# Design decks, which judge nothing
+design-%: all
+	signoff sim signoff/design/ashmapbias_design.toml $* -j $(JOBS) --corner $(CORNER) --out build/signoff/design-$*
+
+# ------------------------------------------------------------------------------
+# Generated stimuli
+# ------------------------------------------------------------------------------
+# The word and bit sources of the tone benches are committed; this remakes them.
+stimulus:
+	$(PYTHON) -m ashmap.stimulus benches/common/tone_bits.sp --bits --lo-start-us 0.1
+	$(PYTHON) -m ashmap.stimulus benches/common/tone_words_whole.sp --lo-start-us 18 --samples 4
+	$(PYTHON) -m ashmap.stimulus benches/design/tone_bits_slice.sp --bits --lo-start-us 0.3
 
 # ------------------------------------------------------------------------------
 # Tests

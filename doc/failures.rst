@@ -31,9 +31,68 @@ fix are given for each, grouped by block.
      - The co-simulated logic's outputs are low at the operating point, so
        the chain starts at code 0 and the 110 pF VB line settles for hundreds
        of nanoseconds after reset.
-     - The LO holds still for the first 0.5 us of every running bench.
+     - The LO holds still for the first 0.5 us of every running bench. The
+       image, fund and power benches now drive the trim pins at the reset
+       code from the start, so 0.1 us is enough.
+   * - Range mirror units lengthened from L = 2 um to 4 um moved the lowest
+       range ratio over mismatch at ss_cold only from 3.9207 to 3.9239
+       (ratio bench, 30 samples).
+     - The spread at ss_cold comes mostly from the master stack against the
+       array at two currents, where the units run near weak inversion when
+       cold, not from the range mirror alone.
+     - Reverted to L = 2 um. The row is met at 3.9207.
 
-2.2 Reference and trim DAC
+2.2 RF path and cell logic
+--------------------------
+
+Each failure below was met on the two-cell design slice, the clocks bench or
+the image bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The slice's first transient stopped at 0.4 ps with "timestep too
+       small" and took minutes per nanosecond before that.
+     - KLU did not converge on the slice with the new retiming flop (the
+       full decks converge). The slice feeds IT from an ideal source.
+     - The slice runs with ngspice's default solver. The full RF decks keep
+       KLU, which runs their transient 1.4 times faster.
+   * - L and LB crossed at 0.39 to 0.70 V at tt, and the data reached the
+       switch gates 373 ps after the LO edge. The slice's image read
+       -48.4 dBc.
+     - The kit-cell LO buffer rose in 334 ps and fell in 249 ps, and the
+       data clocks, which carry 40 flops each, lagged the LO lines.
+     - Transistor-level LO buffers whose last stage rises faster than it
+       falls, with two stages more than the data clock buffers (L and LB
+       cross at 54 to 59 % of VDD, data 134 to 296 ps after the LO edge over
+       the three corners). The slice then read -51.2 dBc at tt and -55.1 dBc
+       at ff_hot.
+   * - A first skewed LO buffer crossed at 95 % of VDD.
+     - Every stage alternated a strong pull-up and a strong pull-down, so the
+       skews added up.
+     - Balanced stages with only the last one skewed.
+   * - Held words never reached the cells, so the static full scale read
+       while the LO was held came from the operating point's flop states.
+     - CLK_D idled low until the LO started.
+     - CLK_D runs on the LO's grid from the start of the run, so both data
+       clocks follow it while the LO is held.
+   * - A keep-alive current of an eighth of a half-cell on each cascode leg
+       left the slice's image at -51.35 dBc against -51.2 dBc without.
+     - The legs of a half turn fully off and take about 400 ps to charge
+       their cascode's source in the low range, but the split halves see the
+       same edges, so the residue is common to both words.
+     - Not adopted. The full array reads -54.8 dBc at tt in the low range.
+   * - The clocks bench found no data change on word B's first half.
+     - Word B's first half changes while LO_Q is low, so its change shows on
+       P2 and N2, not on P1 and N1.
+     - The measurement reads P2 and N2 for that half, and takes only pulses
+       that start on the LO edge.
+
+2.3 Reference and trim DAC
 --------------------------
 
 .. list-table::
@@ -119,7 +178,7 @@ fix are given for each, grouped by block.
      - The mirror pole at d1 falls with the larger load.
      - Loads stay at 4 by 8 um.
 
-2.3 Comparator
+2.4 Comparator
 --------------
 
 .. list-table::
@@ -159,7 +218,7 @@ fix are given for each, grouped by block.
        chance.
      - Open: the lower clamp of the sense node.
 
-2.4 Benches and tools
+2.5 Benches and tools
 ---------------------
 
 .. list-table::
@@ -189,11 +248,13 @@ fix are given for each, grouped by block.
    * - xschem exits 10 on schematics with bus pins once their symbol sits
        beside them.
      - The netlist is complete, but the exit code reports a pin check.
-     - The Makefile checks the netlist's .subckt and .ends lines instead.
+     - The Makefile reads xschem's log and netlist, and lets only that pin
+       report through.
    * - range_ratio_mismatch reads 3.8997 at ss_cold (sample 18) with the
        first-cut reference and trim DAC once the ratio bench steers word A,
        and 3.9207 (sample 2) with the new ones.
      - One word's 62 units average less array mismatch than the 126 units
        of the split state that the bench read before, and the ratio spreads
        most at ss_cold (1.1 % at 1 sigma, against 0.6 % at tt).
-     - Open: the range mirror and array matching at ss_cold.
+     - The row is met at 3.9207. Longer range mirror units did not help
+       (section 2.1).
