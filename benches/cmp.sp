@@ -1,236 +1,11 @@
-ashmap_cmp trim comparator error against the replica
+ashmap_cmp trim comparator error against the replica, low range
 
 * ==============================================================================
 * cmp.sp  Trim comparator error with the SAR's own timing
 * ==============================================================================
 
-* ------------------------------------------------------------------------------
-* Include
-* ------------------------------------------------------------------------------
-* Models, cells and standard cells come from the sign-off run.
-
-* ------------------------------------------------------------------------------
-* Options
-* ------------------------------------------------------------------------------
-* The shunt lets the operating point converge without the transient fallback.
-* At 1 Tohm it adds 1 pA to S.
-.option reltol=1e-4 rshunt=1e12
-
-* ------------------------------------------------------------------------------
-* Parameters
-* ------------------------------------------------------------------------------
-.param vdd   = 1.8
-.param vddio = 3.3
 .param range = 0
-.param iunit = {16.129u*(1+3*range)}
 
-* ------------------------------------------------------------------------------
-* Supplies and forces
-* ------------------------------------------------------------------------------
-VDD    VDD    0  {vdd}
-VDDIO  VDDIO  0  {vddio}
-VSS    VSS    0  0
-VRANGE RANGE  0  {range*vdd}
-
-* unit current, read back by the control block
-VUNIT  unit   0  {iunit}
-
-* trim clock phases: 2 MHz, four cycles a trial, edges of 1 ns
-VHOLD  hold_src  0  pulse( {vdd} 0 0.5u 1n 1n 999n 2u)
-VCLK   clk_src   0  pulse( 0 {vdd} 1.0u 1n 1n 499n 2u)
-XRH    hold_src  hold_in  VSS  sky130_fd_pr__res_high_po W=1 L=3
-XRC    clk_src   clk_in   VSS  sky130_fd_pr__res_high_po W=1 L=3
-XBH    hold_in   VSS VSS VDD VDD  S_HOLD   sky130_fd_sc_hd__buf_2
-XBC    clk_in    VSS VSS VDD VDD  CMP_CLK  sky130_fd_sc_hd__buf_2
-
-* IREF_EXT with its pad capacitance. The control block rewrites its levels
-* trial by trial, always with six points, because alter keeps the count.
-IEXT   0  S  pwl(0 {8*iunit} 1u {8*iunit} 2u {8*iunit} 3u {8*iunit} 4u {8*iunit} 5u {8*iunit}) ac 1
-XCEXT  S  VSS  sky130_fd_pr__cap_mim_m3_1 W=38 L=38 MF=1
-
-* ------------------------------------------------------------------------------
-* Device under test
-* ------------------------------------------------------------------------------
-XREF   VDD VSS IREF  ashmap_ref
-* code 12, half LSB off
-XTRIM  VDD VSS IREF IT  VSS VDD VDD VSS VSS  VSS  ashmap_trimdac
-XCORE  VDD VSS OUTP OUTN VB VCAS IT IM RANGE S_CORE
-+ VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD
-+ VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD
-+ ashmap_core
-XROP   VDDIO OUTP  sky130_fd_pr__res_generic_po W=1 L=1
-XRON   VDDIO OUTN  sky130_fd_pr__res_generic_po W=1 L=1
-XCAS   VDD VDDIO VSS IM VB VCAS  ashmap_casbias
-
-* replica current probe
-VSENSE S  S_CORE  0
-
-XCMP   VDD VSS S S_HOLD CMP_CLK CMP_OUT  ashmap_cmp
-* SAR flop input as the load
-XFF    VSS CMP_OUT VSS VSS VDD VDD ff_q  sky130_fd_sc_hd__dfxtp_1
-
-* ------------------------------------------------------------------------------
-* Control
-* ------------------------------------------------------------------------------
-.control
-set num_threads=1
-save v(S) v(CMP_OUT) v(xcmp.VT) i(VSENSE) v(unit) v(xcmp.pa) v(xcmp.pb)
-
-* replica current with S held at the nominal target
-op
-let iunit_op = v(unit)
-let icenter_op = i(VSENSE)
-
-* loop state lives in the const plot, which every later plot can see
-setplot const
-let iunit = op1.iunit_op
-let icenter = op1.icenter_op
-let tstep = 0.062*iunit
-let window = 0.01*iunit
-let steps = 5
-let side = -1
-let lo = -window
-let hi = window
-let mid = 0
-let step = 0
-let level = icenter - tstep
-let next = 0
-let testing = 0
-let decision = 0
-let trip_low = 0
-let trip_high = 0
-let trials = 1
-let tmax = 2u*(2 + 4*steps)
-let tread = 1.45u
-let thold = 0
-let tstart = 0
-let t2 = 0
-let t3 = 0
-let t4 = 0
-let var_sense = 0
-let var_pre = 0
-let err_noise = 0
-let err_noise_pct = 0
-let noise_current_pct = 0
-let out_pre = 0
-let gain_pre = 0
-let ihold = 0
-let gain_s = 0
-let smax = 0
-let points = 0
-let err_low = 0
-let err_high = 0
-let err_max = 0
-
-* Bisection from each side in one transient, trial by trial with the SAR's
-* timing. A trial under test from below must follow a trial that decided 0, and
-* one from above a trial that decided 1. Where the last trial decided the other
-* way, a precondition trial 1 uA (4 uA in the high range) beyond the replica
-* comes first. The run stops after each strobe, reads CMP_OUT and rewrites
-* IREF_EXT for the next trial, so the operating point is solved once. The loop
-* is capped at the most trials that two sweeps can take.
-alter @iext[pwl] = [ 0 $&level 1u $&level 2u $&level 3u $&level 4u $&level 5u $&level ]
-stop when time = $&tread
-tran 10n $&tmax 0 100n
-repeat 24
-  if step lt 2*steps
-    let decision = v(CMP_OUT)[length(time) - 1] gt 0.8
-    if testing
-      if decision
-        let hi = mid
-      else
-        let lo = mid
-      end
-      let step = step + 1
-      if step = steps
-        let trip_low = (lo + hi)/2
-        let side = 1
-        let lo = -window
-        let hi = window
-      end
-    else
-      if decision ne (side gt 0)
-        echo "precondition trial decided the wrong way"
-      end
-    end
-    if step lt 2*steps
-      let testing = decision eq (side gt 0)
-      let mid = (lo + hi)/2
-      let next = testing*(icenter + mid) + (1 - testing)*(icenter + side*tstep)
-      let tstart = 2u*trials
-      let t2 = tstart + 0.01u
-      let t3 = tstart + 1u
-      let t4 = tstart + 2u
-      alter @iext[pwl] = [ 0 $&level $&tread $&level $&tstart $&level $&t2 $&next $&t3 $&next $&t4 $&next ]
-      let level = next
-      let tread = tstart + 1.45u
-      stop when time = $&tread
-      resume
-      let trials = trials + 1
-    end
-  end
-end
-let trip_high = (lo + hi)/2
-
-* replica current, sense gain and peak of S
-* The replica is read at the end of the last trial's hold, where IREF_EXT sits
-* at the trip and so S at VT. Its output conductance would otherwise shift it.
-let thold = tread - 1u
-meas tran iheld  find i(VSENSE) at=$&thold
-meas tran ds_pre find v(S) at=0.99u
-meas tran dvt    find v(xcmp.VT) at=0.99u
-let ihold = iheld
-let gain_s = abs(ds_pre - dvt)/tstep
-let smax = vecmax(v(S))
-let points = length(time)
-let err_low = icenter + trip_low - ihold
-let err_high = icenter + trip_high - ihold
-let err_max = (abs(err_low) + abs(err_high) + abs(abs(err_low) - abs(err_high)))/2
-print trials err_low err_high
-
-* noise estimate
-* Devices are silent in a transient, so the comparator's noise is estimated
-* with .noise and added at 3 sigma. With S held, the preamplifier's output
-* noise covers the input pair and the noise sampled on S. It is referred to S by
-* the preamplifier's gain and to current by the sense gain.
-alter @iext[pwl] = [ 0 $&ihold 1u $&ihold 2u $&ihold 3u $&ihold 4u $&ihold 5u $&ihold ]
-delete all
-noise v(xcmp.pa, xcmp.pb) IEXT dec 20 100k 10g
-let out_pre = onoise_total
-ac lin 1 100k 100k
-let gain_pre = abs(v(xcmp.pa) - v(xcmp.pb))/abs(v(S) - v(xcmp.VT))
-let var_pre = (out_pre/gain_pre/gain_s)^2
-
-* The compared currents' own noise over the 500 ns window, with the hold open,
-* is printed apart. It comes from the chain ahead of VB, which the array shares,
-* so it moves the full scale and not the comparator's trip.
-alter @vhold[pulse] = [ 0 0 0.5u 1n 1n 999n 2u ]
-noise v(S) IEXT dec 20 100k 1g
-setplot previous
-let f = frequency
-let sinc2 = (sin(pi*f*500n)/(pi*f*500n))^2
-let density = sinc2*inoise_spectrum^2
-let total = integ(density)
-let var_sense = total[length(total) - 1]
-
-setplot const
-let err_noise = 3*sqrt(var_pre)
-let err_max = err_max + err_noise
-let err_noise_pct = 100*err_noise/iunit
-let noise_current_pct = 300*sqrt(var_sense)/iunit
-
-* figures
-let err_pct = 100*err_max/iunit
-let irep_ua = 1e6*ihold
-let s_max = smax
-let gain_s_kohm = gain_s/1e3
-print gain_s_kohm
-print points
-print err_noise_pct
-print noise_current_pct
-print irep_ua
-print s_max
-print err_pct
-.endc
+.include common/cmp_trials.sp
 
 .end

@@ -13,7 +13,7 @@
 * the range pin rises at 18.6 us, while the bench's reference ramps to the
 * high range over 300 ns. Each search is followed by two holds, one with word
 * A at full scale and word B at zero, one the other way round. The highest
-* voltage of S is taken over both searches.
+* and lowest voltages of S are taken over both searches.
 .param range  = 0
 .param tramp  = 1u
 .param trange = 18.6u
@@ -133,9 +133,15 @@ meas tran sath find v(trim_sat) at=32.5u
 meas tran doneh find v(trim_done) at=32.5u
 meas tran s_low max v(iref_ext) from=5u to=18u
 meas tran s_high max v(iref_ext) from=19u to=32u
+meas tran s_low_min min v(iref_ext) from=5u to=18u
+meas tran s_high_min min v(iref_ext) from=19u to=32u
 let s_max = s_low
 if s_high gt s_low
   let s_max = s_high
+end
+let s_min = s_low_min
+if s_high_min lt s_low_min
+  let s_min = s_high_min
 end
 let code_low = floor((16*c4l + 8*c3l + 4*c2l + 2*c1l + c0l) / vsup + 0.5)
 let code_high = floor((16*c4h + 8*c3h + 4*c2h + 2*c1h + c0h) / vsup + 0.5)
@@ -150,6 +156,7 @@ echo "sat_high = $&sat_high"
 echo "done_low = $&done_low"
 echo "done_high = $&done_high"
 echo "s_max_v = $&s_max"
+echo "s_min_v = $&s_min"
 .endc
 
 .end

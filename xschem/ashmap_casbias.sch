@@ -40,11 +40,18 @@ C {lab_pin.sym} 280 -200 0 0 {name=p lab=VSS}
 T {filter into the VB line, tau about 20 ns with its gate load} 340 -210 0 0 0.2 0.2 {}
 T {VCAS branch} 600 -60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MBI L=4 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=p lab=pb}
+C {lab_pin.sym} 620 -30 0 1 {name=p lab=nb}
 C {lab_pin.sym} 580 0 0 0 {name=p lab=IM}
 C {lab_pin.sym} 620 30 0 1 {name=p lab=VSS}
 C {lab_pin.sym} 620 0 0 1 {name=p lab=VSS}
 T {one unit sets the branch current, none without VDD} 660 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -150 0 0 {name=MBC L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 -180 0 1 {name=p lab=pb}
+C {lab_pin.sym} 580 -150 0 0 {name=p lab=VDD}
+C {lab_pin.sym} 620 -120 0 1 {name=p lab=nb}
+C {lab_pin.sym} 620 -150 0 1 {name=p lab=VSS}
+T {gate on VDD holds MBI's drain below VDD - VTH, and at VSS
+with VDDIO alone. Was 2.29 V at ff_hot and 3.24 V without VDD} 660 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -300 0 0 {name=MPD L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 -270 0 1 {name=p lab=pb}
 C {lab_pin.sym} 580 -300 0 0 {name=p lab=pb}
