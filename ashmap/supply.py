@@ -17,7 +17,8 @@ KIT_FET = re.compile(r"^sky130_fd_pr__(special_)?[np]fet_")
 KIT_DEVICE = "sky130_fd_pr__"
 QUOTED = re.compile(r"'[^']*'|\{[^}]*\}|\"[^\"]*\"")
 TERMINALS = ("d", "g", "s", "b")
-STATES = ("both", "core", "io")
+STATES = ("both", "vdd", "vddio")
+LABELS = {"both": "both supplies", "vdd": "VDD alone", "vddio": "VDDIO alone"}
 FAMILY = "ashmap_"
 RANGES = (0, 1)
 
@@ -215,7 +216,7 @@ def main(argv=None):
         return 1
     for state in STATES:
         value, path, pair, selected = where[state]
-        print(f"worst with {state}: {path} {pair} in range {selected}")
+        print(f"worst with {LABELS[state]}: {path}, {pair}, {value:.4f} V in range {selected}")
     # Figures are given to the millivolt, the solver's own tolerance at reltol
     # 1e-3, because a device across the full rail reads a few tens of
     # microvolts beyond it from leakage and solver error.

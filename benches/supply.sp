@@ -92,14 +92,14 @@ foreach sel 0 1
   alterparam en_io = 0
   reset
   tran 10n 10u 9.9u 10n
-  write supply_core_r{$sel}.raw
+  write supply_vdd_r{$sel}.raw
   destroy all
 
   alterparam en_core = 0
   alterparam en_io = 1
   reset
   tran 10n 10u 9.9u 10n
-  write supply_io_r{$sel}.raw
+  write supply_vddio_r{$sel}.raw
   destroy all
 end
 echo "supply_runs = 6"

@@ -32,6 +32,12 @@ fix are given for each, grouped by block.
        the chain starts at code 0 and the 110 pF VB line settles for hundreds
        of nanoseconds after reset.
      - The LO holds still for the first 0.5 us of every running bench.
+   * - The VCAS branch's thin-oxide current source had its drain at
+       2.29 V at ff_hot in the low range, and at 3.24 V with VDDIO alone.
+     - It hung straight from the PMOS diode that sets the branch current
+       from VDDIO.
+     - A g5v0d10v5 cascode with its gate on VDD sits above it (drain at
+       1.6 mV with VDDIO alone; supply bench, every corner).
 
 2.2 Reference and trim DAC
 --------------------------
@@ -106,6 +112,19 @@ fix are given for each, grouped by block.
    * - 165 nA error at the high range.
      - The replica current was read with S away from the trip level.
      - The replica is read at the end of the last trial's hold.
+   * - S reached 1.475 V at tt in the high range, 235 ns after a hold
+       that began with an 8-LSB code step (16 to 8).
+     - The hold current ran into VT, whose divider also gave the clamp
+       taps, so VT and both clamp levels rose together. The NMOS hold switch
+       also opened as S and VT passed 1.1 V.
+     - The clamps take their taps from a string of their own, and a
+       low-VT PMOS joins the hold switch (1.33 V at tt).
+   * - S overshot to 1.43 V at ff_hot in the high range after a code step
+       from 12 to 4.
+     - The upper clamp needs about 55 ns to charge its output gate, while
+       the replica's 80 uA step lifted S and VT at 4 V/us.
+     - VT carries 8 pF in place of 1.8 pF, and the upper tap sits 0.15 V
+       above the trip level in place of 0.2 V (1.36 V).
 
 2.4 Benches and tools
 ---------------------
@@ -134,6 +153,21 @@ fix are given for each, grouped by block.
      - ngspice rejects the line once its parameters are expanded.
      - The burst gates free-running pulses with a window in the bench's
        source.
+   * - The cmp bench's high range at ff_hot read 8.9 % of a unit.
+     - The operating point that centres the search window was solved with
+       IREF_EXT 78 uA away from the replica, and the replica moves by
+       30 uA/V of S, so the window missed the trip by 6 uA.
+     - The operating point is solved five times, each with IREF_EXT at the
+       last replica current (0.10 %).
+   * - The supply bench read a reference node 3 mV above VDD 19 us after
+       the ramps.
+     - A 200 ns maximum step left the node's integration error in place.
+     - A 10 ns maximum step over a 10 us run (VDD plus 0.1 mV), and the
+       figure is given to the millivolt.
+   * - The supply bench's six transients took 2 minutes each.
+     - With a start time of 19.9 us and no maximum step, ngspice limited
+       the step to a fiftieth of the saved window, 2 ns.
+     - An explicit maximum step.
    * - xschem exits 10 on schematics with bus pins once their symbol sits
        beside them.
      - The netlist is complete, but the exit code reports a pin check.

@@ -109,14 +109,14 @@ def test_figures_of_a_run_folder(tmp_path):
     for state in supply.STATES:
         for selected in supply.RANGES:
             voltages = nominal()
-            if state == "io" and selected == 1:
+            if state == "vddio" and selected == 1:
                 voltages["xtop.xs1.mid"] = 2.5
             write_raw(tmp_path / f"supply_{state}_r{selected}.raw", voltages)
     result, where = supply.figures(tmp_path)
-    assert result["vmax_io_v"] == pytest.approx(2.5)
+    assert result["vmax_vddio_v"] == pytest.approx(2.5)
     assert result["vmax_both_v"] == pytest.approx(1.8)
     assert result["vmax_thin_v"] == pytest.approx(2.5)
-    assert where["io"][1:] == ("xtop.xs1.xmn", "dg", 1)
+    assert where["vddio"][1:] == ("xtop.xs1.xmn", "dg", 1)
     assert result["thin_devices"] == 4
 
 
