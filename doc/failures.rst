@@ -113,18 +113,20 @@ fix are given for each, grouped by block.
      - The replica current was read with S away from the trip level.
      - The replica is read at the end of the last trial's hold.
    * - S reached 1.475 V at tt in the high range, 235 ns after a hold
-       that began with an 8-LSB code step (16 to 8).
-     - The hold current ran into VT, whose divider also gave the clamp
-       taps, so VT and both clamp levels rose together. The NMOS hold switch
-       also opened as S and VT passed 1.1 V.
-     - The clamps take their taps from a string of their own, and a
-       low-VT PMOS joins the hold switch (1.33 V at tt).
-   * - S overshot to 1.43 V at ff_hot in the high range after a code step
-       from 12 to 4.
-     - The upper clamp needs about 55 ns to charge its output gate, while
-       the replica's 80 uA step lifted S and VT at 4 V/us.
-     - VT carries 8 pF in place of 1.8 pF, and the upper tap sits 0.15 V
-       above the trip level in place of 0.2 V (1.36 V).
+       that began with an 8-LSB code step (16 to 8). Still open.
+     - The hold current runs into VT, whose divider also gives the clamp
+       taps, so VT and both clamp levels rise together. The NMOS hold switch
+       also opens as S and VT pass 1.1 V.
+     - Clamp taps from a string of their own, a low-VT PMOS beside the hold
+       switch, 8 pF on VT and the upper tap at 0.15 V held S to 1.33 V at tt
+       and 1.36 V at ff_hot on the cmp benches, but the trim searches then
+       kept wrong codes (code 18 in the low range at ff_hot, 15 in the high
+       range at tt). At tt the upper clamp loop rang by 0.19 V with a period
+       near 400 ns after each turn-on, which left S 25 mV from VT at a
+       strobe. With the upper tap back at 0.2 V and the separate string
+       kept, a search without the PMOS or with VT at 1.8 pF still kept a
+       wrong code at ff_hot (18 in the low range, 8 in the high range). The
+       comparator is back at its first cut.
 
 2.4 Benches and tools
 ---------------------

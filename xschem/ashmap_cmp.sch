@@ -7,8 +7,7 @@ E {}
 T {ashmap_cmp.sch  Sense node, hold, clamp and StrongARM comparator} -300 -600 0 0 0.4 0.4 {}
 T {S sums the bench reference current and the replica. It is held at the trip level VT (VDD/2) while the code settles,
 then integrates the difference on its own and the pad's capacitance until the strobe. The preamplifier compares S with
-the same VT node that holds it, so the hold level adds no offset. The clamps switch on near VT +0.15 V and VT -0.23 V,
-from taps of their own string, so that they also bound S while a large hold current drags VT.
+the same VT node that holds it, so the hold level adds no offset. The clamps switch on near VT +0.2 V and VT -0.23 V.
 Their output devices sit beside S with their gates driven beyond S when idle, so that nothing leaks into S.} -300 -540 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -350 0 0 {name=p lab=VDD}
 C {iopin.sym} -300 -320 0 0 {name=p lab=VSS}
@@ -203,36 +202,35 @@ T {0.12 uA dead zone of the lower clamp} 2640 60 0 0 0.15 0.15 {}
 T {trip level and clamp taps} -60 180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=R1
 W=1
-L=64
+L=60
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 0 270 0 0 {name=p lab=VDD}
 C {lab_pin.sym} 0 330 0 0 {name=p lab=vhi}
 C {lab_pin.sym} -20 300 0 0 {name=p lab=VSS}
-T {clamp divider of 51 kohm, its own string,
-so that hold current into VT cannot move the taps} -60 360 0 0 0.15 0.15 {}
+T {divider of 51 kohm, VT near VDD/2
+with a source impedance of 13 kohm} -60 360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 300 300 0 0 {name=R2
 W=1
-L=13
+L=17
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 300 270 0 0 {name=p lab=vhi}
-C {lab_pin.sym} 300 330 0 0 {name=p lab=vmid}
+C {lab_pin.sym} 300 330 0 0 {name=p lab=VT}
 C {lab_pin.sym} 280 300 0 0 {name=p lab=VSS}
-T {upper tap 0.15 V above the trip level. At 0.2 V the clamp's
-55 ns turn-on let S overshoot to 1.42 V at ff_hot} 240 360 0 0 0.15 0.15 {}
+T {upper tap 0.2 V above VT} 240 360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 600 300 0 0 {name=R3
 W=1
 L=20
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 600 270 0 0 {name=p lab=vmid}
+C {lab_pin.sym} 600 270 0 0 {name=p lab=VT}
 C {lab_pin.sym} 600 330 0 0 {name=p lab=vlo}
 C {lab_pin.sym} 580 300 0 0 {name=p lab=VSS}
-T {lower tap 0.23 V below the trip level} 540 360 0 0 0.15 0.15 {}
+T {lower tap 0.23 V below VT} 540 360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 900 300 0 0 {name=R4
 W=1
 L=60
@@ -242,34 +240,11 @@ mult=1}
 C {lab_pin.sym} 900 270 0 0 {name=p lab=vlo}
 C {lab_pin.sym} 900 330 0 0 {name=p lab=VSS}
 C {lab_pin.sym} 880 300 0 0 {name=p lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=CT model=cap_mim_m3_1 W=63 L=63 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=CT model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 270 0 0 {name=p lab=VT}
 C {lab_pin.sym} 1200 330 0 0 {name=p lab=VSS}
-T {8 pF. The hold joins it to S, which slows a code step's
-rise into the upper clamp. At 1.8 pF S overshot to 1.43 V
-at ff_hot in the high range. VT settles in 100 ns} 1140 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2700 300 0 0 {name=RT1
-W=1
-L=77
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 2700 270 0 0 {name=p lab=VDD}
-C {lab_pin.sym} 2700 330 0 0 {name=p lab=VT}
-C {lab_pin.sym} 2680 300 0 0 {name=p lab=VSS}
-T {trip divider, R1 + R2 of the clamp string, 13 kohm at VT.
-Sharing the string let an 8-LSB step's hold current lift
-VT and both taps together, and S reached 1.49 V} 2640 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 3000 300 0 0 {name=RT2
-W=1
-L=80
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 3000 270 0 0 {name=p lab=VT}
-C {lab_pin.sym} 3000 330 0 0 {name=p lab=VSS}
-C {lab_pin.sym} 2980 300 0 0 {name=p lab=VSS}
-T {R3 + R4 of the clamp string} 2940 360 0 0 0.15 0.15 {}
+T {1.8 pF, near S's own capacitance so that
+kickback moves both inputs alike} 1140 360 0 0 0.15 0.15 {}
 T {upper clamp} 1440 180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 300 0 0 {name=PR
 W=4
@@ -490,31 +465,6 @@ C {lab_pin.sym} 2120 600 0 1 {name=p lab=VSS}
 T {low VT, because a standard device is 130 kohm at ss_cold
 with its source at VDD/2. Wide, since the chain's current
 noise through it is sampled onto S. About 3 fC into S} 2040 660 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_1.sym} 2400 600 0 0 {name=XIH VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 2360 600 0 0 {name=p lab=hg}
-C {lab_pin.sym} 2440 600 0 1 {name=p lab=hgb}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 600 0 0 {name=SWP
-W=3
-L=0.35
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 2720 570 0 1 {name=p lab=S}
-C {lab_pin.sym} 2680 600 0 0 {name=p lab=hgb}
-C {lab_pin.sym} 2720 630 0 1 {name=p lab=VT}
-C {lab_pin.sym} 2720 600 0 1 {name=p lab=VDD}
-T {PMOS half of the hold gate. With SW alone the hold opened
-as S rose above 1.1 V, and a code step lifted S to 1.395 V in the
-high range. L=0.35 is the shortest low-VT PMOS bin, and W=3
-gives SW's gate area, so that their charges nearly cancel} 2640 660 0 0 0.15 0.15 {}
 T {preamplifier} -60 780 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=NA
 W=16
