@@ -41,6 +41,12 @@ fix are given for each, grouped by block.
        array at two currents, where the units run near weak inversion when
        cold, not from the range mirror alone.
      - Reverted to L = 2 um. The row is met at 3.9207.
+   * - The VCAS branch's thin-oxide current source had its drain at
+       2.29 V at ff_hot in the low range, and at 3.24 V with VDDIO alone.
+     - It hung straight from the PMOS diode that sets the branch current
+       from VDDIO.
+     - A g5v0d10v5 cascode with its gate on VDD sits above it (drain at
+       1.6 mV with VDDIO alone; supply bench, every corner).
 
 2.2 RF path and cell logic
 --------------------------
@@ -217,6 +223,21 @@ the image bench.
        code-8 trial shows the same sawtooth and was read the right way by
        chance.
      - Open: the lower clamp of the sense node.
+   * - S reached 1.475 V at tt in the high range, 235 ns after a hold
+       that began with an 8-LSB code step (16 to 8). Still open.
+     - The hold current runs into VT, whose divider also gives the clamp
+       taps, so VT and both clamp levels rise together. The NMOS hold switch
+       also opens as S and VT pass 1.1 V.
+     - Clamp taps from a string of their own, a low-VT PMOS beside the hold
+       switch, 8 pF on VT and the upper tap at 0.15 V held S to 1.33 V at tt
+       and 1.36 V at ff_hot on the cmp benches, but the trim searches then
+       kept wrong codes (code 18 in the low range at ff_hot, 15 in the high
+       range at tt). At tt the upper clamp loop rang by 0.19 V with a period
+       near 400 ns after each turn-on, which left S 25 mV from VT at a
+       strobe. With the upper tap back at 0.2 V and the separate string
+       kept, a search without the PMOS or with VT at 1.8 pF still kept a
+       wrong code at ff_hot (18 in the low range, 8 in the high range). The
+       comparator is back at its first cut.
 
 2.5 Benches and tools
 ---------------------
@@ -245,6 +266,21 @@ the image bench.
      - ngspice rejects the line once its parameters are expanded.
      - The burst gates free-running pulses with a window in the bench's
        source.
+   * - The cmp bench's high range at ff_hot read 8.9 % of a unit.
+     - The operating point that centres the search window was solved with
+       IREF_EXT 78 uA away from the replica, and the replica moves by
+       30 uA/V of S, so the window missed the trip by 6 uA.
+     - The operating point is solved five times, each with IREF_EXT at the
+       last replica current (0.10 %).
+   * - The supply bench read a reference node 3 mV above VDD 19 us after
+       the ramps.
+     - A 200 ns maximum step left the node's integration error in place.
+     - A 10 ns maximum step over a 10 us run (VDD plus 0.1 mV), and the
+       figure is given to the millivolt.
+   * - The supply bench's six transients took 2 minutes each.
+     - With a start time of 19.9 us and no maximum step, ngspice limited
+       the step to a fiftieth of the saved window, 2 ns.
+     - An explicit maximum step.
    * - xschem exits 10 on schematics with bus pins once their symbol sits
        beside them.
      - The netlist is complete, but the exit code reports a pin check.
