@@ -438,6 +438,12 @@ C {lab_pin.sym} 1520 570 0 1 {name=p lab=VDD}
 C {lab_pin.sym} 1480 600 0 0 {name=p lab=zlo}
 C {lab_pin.sym} 1520 630 0 1 {name=p lab=S}
 C {lab_pin.sym} 1520 600 0 1 {name=p lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 620 0 0 {name=CZ model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 590 0 0 {name=p lab=zlo}
+C {lab_pin.sym} 1500 650 0 0 {name=p lab=VSS}
+T {0.45 pF damps the lower clamp. Without it the clamp
+relaxed in a 170 ns sawtooth that carried S above VT
+when the replica ran 6 to 8 % above IREF_EXT} 1560 600 0 0 0.15 0.15 {}
 T {follower from VDD, 40 times NZD; its gate
 rests at VSS, below S, so it cannot leak} 1440 660 0 0 0.15 0.15 {}
 T {hold} 1740 480 0 0 0.3 0.3 {}
