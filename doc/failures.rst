@@ -294,3 +294,95 @@ the image bench.
        most at ss_cold (1.1 % at 1 sigma, against 0.6 % at tt).
      - The row is met at 3.9207. Longer range mirror units did not help
        (section 2.1).
+
+2.6 Crossed corners
+-------------------
+
+Each block's shortest bench was run once outside CI at corners that cross the
+locked ones, with the make targets crossed-startup, crossed-refloop,
+crossed-ratio, crossed-cmp, crossed-supply and crossed-clocks (signoff sim on
+the crossed-corner configuration, schematic, no mismatch). The corners are
+ss_cold_res_low (ss, 1.62 V, -40 C, low resistors and capacitors, VDDIO
+3.0 V), ss_cold_high_supply (ss, 1.98 V, -40 C, high passives, 3.6 V),
+ff_hot_low_supply (ff, 1.62 V, 125 C, low passives, 3.0 V) and
+ff_hot_res_high (ff, 1.98 V, 125 C, high passives, 3.6 V). Nothing failed
+there, so no block was mended for them and no row was added. The table gives
+the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Figure
+     - tt
+     - ss_cold_res_low
+     - ss_cold_high_supply
+     - ff_hot_low_supply
+     - ff_hot_res_high
+     - Bound
+   * - startup, t99 (us)
+     - 2.77
+     - 3.44
+     - 2.78
+     - 2.95
+     - 2.92
+     - at most 5
+   * - refloop, phase margin (deg)
+     - 64.8
+     - 61.0
+     - 58.7
+     - 69.8
+     - 69.3
+     - at least 45
+   * - ratio, range ratio
+     - 3.995
+     - 3.977
+     - 3.994
+     - 4.026
+     - 4.005
+     - 3.92 to 4.08
+   * - ratio, span margin (LSB)
+     - 12.6
+     - 7.2
+     - 10.8
+     - 5.1
+     - 11.8
+     - at least 0.5
+   * - cmp, error (% of unit)
+     - 0.169
+     - 0.208
+     - 0.166
+     - 0.179
+     - 0.296
+     - at most 0.5
+   * - supply, largest thin-oxide voltage (V)
+     - 1.80
+     - 1.62
+     - 1.98
+     - 1.62
+     - 1.98
+     - at most 1.98
+   * - clocks, quarter-period error (ps)
+     - 0.001
+     - 0.003
+     - 0.001
+     - 0.001
+     - 0.001
+     - at most 5
+   * - clocks, data instant (ps)
+     - 180 to 193
+     - 276 to 296
+     - 183 to 191
+     - 180 to 198
+     - 134 to 153
+     - 100 to 476
+   * - clocks, L and LB crossing (% of VDD)
+     - 57.4
+     - 54.3
+     - 57.3
+     - 57.6
+     - 58.6
+     - above 50
+
+The clocks figures were taken before the clocks bench's window was shortened
+from 115 ns to 85 ns; the circuit was the same.
