@@ -185,9 +185,10 @@ gives the cases that its review showed, in the same form.
    * - S reached 1.49 V after an 8-LSB step in the high range, and the cmp
        bench ran the low range only with 1 uA preconditioning steps.
      - serious
-     - The hold and clamp keep S within 0.4 to 1.4 V on the search's largest
-       step. The cmp bench precedes its first trial with that step, and a
-       bench of its own runs the high range.
+     - The clamp taps come from a divider of their own, so hold current into
+       VT no longer lifts them, and the lower clamp is damped. The cmp bench
+       precedes its first trial with the search's largest step, and a bench
+       of its own runs the high range.
      - s_max row of the trim bench; cmp_error, cmp_error_mismatch and
        cmp_high
    * - The SAR's first trial settled for half the time of the others, and a

@@ -92,6 +92,16 @@ the image bench.
        their cascode's source in the low range, but the split halves see the
        same edges, so the residue is common to both words.
      - Not adopted. The full array reads -54.8 dBc at tt in the low range.
+   * - The image and fund windows were checked once against later and longer
+       ones at tt in the low range. The image, one tone period from 16 LO
+       periods after the first word, read -55.97 dBc; one tone period from
+       32 LO periods read -52.96 dBc, and two tone periods from 16 LO periods
+       IMAGE_TWO_PERIODS. The fund ratio read 2.910 dB with windows 8 LO
+       periods after each code and 2.961 dB with windows 16 LO periods after.
+     - The bias lines still settle slowly after the LO starts, so the image
+       moves by a few decibels between windows.
+     - The windows stay at 16 and 8 LO periods. Every reading meets its row
+       with more than 10 dB (image) and 0.4 dB (fund) to spare.
    * - The clocks bench found no data change on word B's first half.
      - Word B's first half changes while LO_Q is low, so its change shows on
        P2 and N2, not on P1 and N1.
@@ -238,6 +248,15 @@ the image bench.
        kept, a search without the PMOS or with VT at 1.8 pF still kept a
        wrong code at ff_hot (18 in the low range, 8 in the high range). The
        comparator is back at its first cut.
+   * - The same excursion, second attempt: S reached 1.51 V at tt in the
+       trim bench's high range.
+     - As above. The first attempt's wrong codes at ff_hot came from the
+       lower clamp's relaxation, which the damping capacitor on its follower
+       gate now removes.
+     - VT has a divider of its own (the same ratio and 13 kohm), and the
+       clamp taps come from the first string. S now peaks at 1.35 V at tt,
+       1.34 V at ff_hot and 1.20 V at ss_cold in the trim bench, with the
+       searches ending at codes 12, 4 and 22.
 
 2.5 Benches and tools
 ---------------------

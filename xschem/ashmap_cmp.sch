@@ -7,7 +7,8 @@ E {}
 T {ashmap_cmp.sch  Sense node, hold, clamp and StrongARM comparator} -300 -600 0 0 0.4 0.4 {}
 T {S sums the bench reference current and the replica. It is held at the trip level VT (VDD/2) while the code settles,
 then integrates the difference on its own and the pad's capacitance until the strobe. The preamplifier compares S with
-the same VT node that holds it, so the hold level adds no offset. The clamps switch on near VT +0.2 V and VT -0.23 V.
+the same VT node that holds it, so the hold level adds no offset. The clamps switch on near VT +0.2 V and VT -0.23 V,
+from taps of their own string, so that they also bound S while a large hold current drags VT.
 Their output devices sit beside S with their gates driven beyond S when idle, so that nothing leaks into S.} -300 -540 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -350 0 0 {name=p lab=VDD}
 C {iopin.sym} -300 -320 0 0 {name=p lab=VSS}
@@ -209,8 +210,8 @@ mult=1}
 C {lab_pin.sym} 0 270 0 0 {name=p lab=VDD}
 C {lab_pin.sym} 0 330 0 0 {name=p lab=vhi}
 C {lab_pin.sym} -20 300 0 0 {name=p lab=VSS}
-T {divider of 51 kohm, VT near VDD/2
-with a source impedance of 13 kohm} -60 360 0 0 0.15 0.15 {}
+T {clamp divider of 51 kohm, a string of its own,
+so that hold current into VT cannot move the taps} -60 360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 300 300 0 0 {name=R2
 W=1
 L=17
@@ -218,19 +219,19 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 300 270 0 0 {name=p lab=vhi}
-C {lab_pin.sym} 300 330 0 0 {name=p lab=VT}
+C {lab_pin.sym} 300 330 0 0 {name=p lab=vmid}
 C {lab_pin.sym} 280 300 0 0 {name=p lab=VSS}
-T {upper tap 0.2 V above VT} 240 360 0 0 0.15 0.15 {}
+T {upper tap 0.2 V above the trip level} 240 360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 600 300 0 0 {name=R3
 W=1
 L=20
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 600 270 0 0 {name=p lab=VT}
+C {lab_pin.sym} 600 270 0 0 {name=p lab=vmid}
 C {lab_pin.sym} 600 330 0 0 {name=p lab=vlo}
 C {lab_pin.sym} 580 300 0 0 {name=p lab=VSS}
-T {lower tap 0.23 V below VT} 540 360 0 0 0.15 0.15 {}
+T {lower tap 0.23 V below the trip level} 540 360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 900 300 0 0 {name=R4
 W=1
 L=60
@@ -245,6 +246,28 @@ C {lab_pin.sym} 1200 270 0 0 {name=p lab=VT}
 C {lab_pin.sym} 1200 330 0 0 {name=p lab=VSS}
 T {1.8 pF, near S's own capacitance so that
 kickback moves both inputs alike} 1140 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2700 300 0 0 {name=RT1
+W=1
+L=77
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2700 270 0 0 {name=p lab=VDD}
+C {lab_pin.sym} 2700 330 0 0 {name=p lab=VT}
+C {lab_pin.sym} 2680 300 0 0 {name=p lab=VSS}
+T {trip divider, R1 + R2 of the clamp string, 13 kohm at VT.
+When the two shared a string, an 8-LSB step's hold current
+lifted VT and both taps together, and S reached 1.51 V} 2640 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 3000 300 0 0 {name=RT2
+W=1
+L=80
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 3000 270 0 0 {name=p lab=VT}
+C {lab_pin.sym} 3000 330 0 0 {name=p lab=VSS}
+C {lab_pin.sym} 2980 300 0 0 {name=p lab=VSS}
+T {R3 + R4 of the clamp string} 2940 360 0 0 0.15 0.15 {}
 T {upper clamp} 1440 180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 300 0 0 {name=PR
 W=4
