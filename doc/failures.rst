@@ -234,7 +234,7 @@ the image bench.
        chance.
      - Open: the lower clamp of the sense node.
    * - S reached 1.475 V at tt in the high range, 235 ns after a hold
-       that began with an 8-LSB code step (16 to 8). Still open.
+       that began with an 8-LSB code step (16 to 8).
      - The hold current runs into VT, whose divider also gives the clamp
        taps, so VT and both clamp levels rise together. The NMOS hold switch
        also opens as S and VT pass 1.1 V.
