@@ -96,7 +96,7 @@ the image bench.
        ones at tt in the low range. The image, one tone period from 16 LO
        periods after the first word, read -55.97 dBc; one tone period from
        32 LO periods read -52.96 dBc, and two tone periods from 16 LO periods
-       IMAGE_TWO_PERIODS. The fund ratio read 2.910 dB with windows 8 LO
+       read -54.36 dBc. The fund ratio read 2.910 dB with windows 8 LO
        periods after each code and 2.961 dB with windows 16 LO periods after.
      - The bias lines still settle slowly after the LO starts, so the image
        moves by a few decibels between windows.

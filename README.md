@@ -12,7 +12,11 @@ the test bench. The core runs from 1.62 to 1.98 V and the output from 3.0 to
 
 Each cell's source is split in two halves whose data change a quarter LO
 period apart, which nulls the hold image that four-period words would
-otherwise put at -36 dBc for a tone at LO/32.
+otherwise put at -36 dBc for a tone at LO/32. Each half has its own cascode
+pair and four identical switch drivers, and each leg keeps a small
+keep-alive current, so that the second half responds as a delayed copy of
+the first. Both data clocks are LO phases gated by a CLK_D window, so their
+quarter-period offset does not depend on where CLK_D's edges fall.
 
 ## Block diagram
 
@@ -31,48 +35,17 @@ otherwise put at -36 dBc for a tone at LO/32.
 
 ## Results
 
-All figures below come from the schematic (no block is drawn yet), from one
-`signoff run signoff/ashmapbias.toml` on this revision, except the start-up
-row, which comes from `signoff sim ... startup` after its tolerance was
-tightened. Mismatch columns are 30 fixed-seed samples at each listed corner.
-Rows marked open are listed in signoff/pending.
+RESULTS_INTRO
 
-| Row | Limit | tt | ss_cold | ff_hot | Mismatch | Status |
-|---|---|---|---|---|---|---|
-| fs_low (mA) | 0.97 to 1.03 | 0.9969 to 0.9973 | 0.9962 to 0.9966 | 1.009 to 1.010 | | met |
-| fs_high (mA) | 3.88 to 4.12 | 4.039 to 4.040 | 4.012 to 4.014 | 4.051 to 4.053 | | met |
-| drift (%) | at most 8 | 1.53 | 2.11 | 1.26 | | met |
-| range_ratio | 3.92 to 4.08 | 4.004 | 3.991 | 4.038 | 3.951 to 4.068 (3 corners) | met |
-| cmp_error (% of unit) | at most 0.5 | 0.089 | 0.097 | 0.070 | 0.017 to 0.144 (tt) | met |
-| fund_ratio (dB) | 2.51 to 3.51 | 2.830 to 2.937 | 2.894 to 2.934 | 2.825 to 2.922 | | met |
-| image (dBc) | at most -40 | -39.32 (low), -46.32 (high) | -54.54, -52.70 | -37.21, -42.99 | | open |
-| power (mW) | at most 58 | 30.6 | | | | met |
-| main_typical (dB) | at most 0.5 | 0.389 | | | | met |
-| main_corners (dB) | at most 1.0 | 0.389 | 0.568 | 0.452 | | met |
-| startup (us) | at most 5 | 2.47 | 3.30 | 2.53 | | met |
-| ref_stability (deg) | at least 45 | 71.3 | 69.4 | 74.0 | | met |
-| model_agreement, im3, image_mismatch | model | | | | | not built |
-| logic_bench, logic_reset, flow rows | logic | | | | | not built (the RTL has its own Icarus bench under pytest) |
+RESULTS_TABLE
 
-The untrimmed full scale at reset code 12 is 0.9999 mA and 3.938 mA at tt
-(trim bench), and the search ends at codes 12 and 13 at tt, 24 and 25 at
-ss_cold and 3 and 3 at ff_hot, with TRIM_SAT low. The highest voltage of the
-sense node during the searches is 1.49 V at tt.
+RESULTS_NOTES
 
-The table below gives each bench's elapsed time in that run, eight runs at a
-time on eight cores, so that elapsed time is close to CPU time.
+## Simulation time
 
-| Bench | Runs | Slowest run | All runs |
-|---|---|---|---|
-| whole | 3 | 28.6 min (ff_hot) | 84.5 min |
-| image | 6 | 25.9 min (ff_hot, high range) | 143.8 min |
-| power | 1 | 24.9 min (tt) | 24.9 min |
-| fund | 6 | 14.0 min (ss_cold, high range) | 78.5 min |
-| trim | 3 | 2.5 min (ff_hot) | 6.9 min |
-| cmp | 33 | 2.2 min (ss_cold) | 51.3 min |
-| ratio | 93 | 0.2 min (ss_cold) | 11.9 min |
-| drift | 3 | 0.5 min (ss_cold) | 1.5 min |
-| startup, refloop | 6 | 0.1 min | 0.4 min |
+TIMING_INTRO
+
+TIMING_TABLE
 
 ## Commands
 
@@ -95,15 +68,22 @@ The whole sign-off, as CI runs it:
 
     bash .ci/run
 
+Runs outside CI have their own targets: `make crossed-BENCH` runs a bench at
+the crossed corners, `make design-slice` runs the two-cell slice of the array,
+and `make stimulus` remakes the committed word and bit sources of the tone
+benches.
+
 ## Repository
+
+The folders are listed below.
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics and symbols |
 | spice/ | top level and the co-simulated logic with its output buffers |
-| benches/ | ngspice testbenches, one a measured bench |
+| benches/ | ngspice testbenches, with shared parts in benches/common and the design slice in benches/design |
 | rtl/ | SystemVerilog logic |
-| ashmap/ | Python measurement of records and the word stimulus generator |
-| tests/ | pytest tests, the Icarus bench of the logic, planted faults |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review and design failures |
+| ashmap/ | Python measurement of records, ideal sidebands and the stimulus generator |
+| tests/ | pytest tests, the Icarus bench of the logic with its mutants, planted faults |
+| signoff/ | sign-off configuration, locked limits, the pending list, and the crossed-corner and design configurations run by hand |
+| doc/ | design review and design failures, with the crossed-corner runs |
