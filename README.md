@@ -35,17 +35,77 @@ quarter-period offset does not depend on where CLK_D's edges fall.
 
 ## Results
 
-RESULTS_INTRO
+All figures below come from the schematic, since no block is drawn yet. They
+come from the whole sign-off that `bash .ci/run` ran on a clean clone of
+revision 56750a9, whose verdict line was `SIGNOFF OPEN ashmapbias (not signed
+off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference,
+rebuilt, goals`. Its spec check passed 25 of 31 items, and the six open items
+are the model's, the logic benches' and the flow's rows, which are not built
+yet and stand in signoff/pending. Later commits change documents only.
+Mismatch columns give 30 fixed-seed samples at each listed corner, and a range
+of values covers both ranges or every CLK_D offset where the row sets them.
+The table gives every row.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Mismatch | Status |
+|---|---|---|---|---|---|---|
+| fs_low (mA) | 0.97 to 1.03 | 0.998 to 0.999 | 0.999 to 1.000 | 1.002 | | met |
+| fs_high (mA) | 3.88 to 4.12 | 3.988 to 3.990 | 3.979 to 3.981 | 4.018 to 4.020 | | met |
+| drift (%) | at most 8 | 1.44 | 2.12 | 1.25 | | met |
+| range_ratio | 3.92 to 4.08 | 3.995 | 3.986 | 4.018 | 3.939 to 4.056 (3 corners) | met |
+| cmp_error (% of unit) | at most 0.5 | 0.170 | 0.203 | 0.172 | 0.084 to 0.323 (tt) | met |
+| fund_ratio (dB) | 2.51 to 3.51 | 2.907 to 2.974 | 2.902 to 2.958 | 2.888 to 2.981 | | met |
+| image (dBc) | at most -40 | -56.6 (low), -80.5 (high) | -57.2, -56.1 | -54.4, -58.2 | | met |
+| power (mW) | at most 58 | 38.96 | | | | met |
+| main_typical (dB) | at most 0.5 | 0.394 | | | | met |
+| main_corners (dB) | at most 1.0 | 0.394 | 0.242 | 0.527 | | met |
+| startup (us) | at most 5 | 2.77 | 3.76 | 2.29 | | met |
+| ref_stability (deg) | at least 45 | 64.8 | 60.2 | 69.2 | | met |
+| model_agreement, im3, image_mismatch | model | | | | | not built |
+| logic_bench, logic_reset, flow rows | logic | | | | | not built (the RTL has its own Icarus bench under pytest) |
+| image_wanted (dB) | at most 1.0 | 0.31, 0.09 | 0.20, 0.06 | 0.34, 0.14 | | met |
+| whole_done, whole_sat | 1 and 0 | 1, 0 | 1, 0 | 1, 0 | | met |
+| clock_quarter (ps) | at most 5 | 0.003 | 0.013 | 0.003 | | met |
+| data_instant_early (ps) | at least 100 | 179.7 | 275.5 | 134.3 | | met |
+| data_instant_late (ps) | at most 476 | 193.1 | 296.0 | 153.2 | | met |
+| decoder_setup (ps) | at least 0 | 5683 | 5705 | 5671 | | met |
+| span_margin (LSB) | at least 0.5 | | | | 9.46 / 3.61 / 2.01 (tt / ss_cold / ff_hot) | met |
+| supply (V) | at most 1.98 | 1.80 | 1.62 | 1.98 | | met |
+| cmp_high (% of unit) | at most 0.5 | 0.104 | 0.150 | 0.105 | | met |
+| s_max (V) | at most 1.4 | 1.354 | 1.200 | 1.342 | | met |
 
-RESULTS_NOTES
+The rows from image_wanted down are the project's own, judged like the locked
+rows. The supply figure is given to the millivolt, the solver's
+tolerance, and at ff_hot it equals the 1.98 V rating, because every device
+that sits across VDD sees the whole supply (the unrounded worst is 0.1 mV
+above it). The untrimmed full scale at the reset code, from the ratio bench's
+settled operating points, is 0.989 mA and 3.952 mA at tt, 0.838 mA and
+3.340 mA at ss_cold, and 1.168 mA and 4.694 mA at ff_hot. The searches end at
+codes 12, 22 and 4 at tt, ss_cold and ff_hot in both ranges, with TRIM_SAT
+low, and the sense node stays between 0.52 V and 1.35 V during them, inside
+its 0.4 to 1.4 V range.
 
 ## Simulation time
 
-TIMING_INTRO
+The table gives each bench's runs in that sign-off, eight at a time on eight
+cores, with each run's elapsed time taken as its CPU time, beside the plan's
+budget. Elapsed time on a loaded machine overstates the CPU time somewhat;
+the whole `.ci/run` took 46 minutes and 328 CPU minutes of user time. The
+sum is over the plan's 200 CPU minutes, so ci_time stands in signoff/pending.
 
-TIMING_TABLE
+| Bench | Runs | Slowest run (min) | All runs (min) | Plan (min) |
+|---|---|---|---|---|
+| cmp, cmp_high | 33 and 3 | 5.5 | 135.4 | 21 |
+| image | 6 | 12.6 | 71.2 | 57 |
+| fund | 6 | 8.3 | 46.0 | 24 |
+| whole | 3 | 12.6 | 36.4 | 30 |
+| ratio | 93 | 0.4 | 19.0 | 12 |
+| power | 1 | 12.2 | 12.2 | 7 |
+| clocks | 9 | 1.7 | 11.8 | 3 (with startup, refloop and supply) |
+| trim, drift | 3 each | 2.9 | 10.7 | 12 |
+| supply | 3 | 1.7 | 4.9 | |
+| startup, refloop | 6 | 0.1 | 0.4 | |
+| planted fault, builds, tests | | | about 2 | 11 |
+| total | | | 350 | 200 (with 23 for the core, model and logic) |
 
 ## Commands
 
