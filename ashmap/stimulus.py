@@ -36,22 +36,25 @@ def sign_magnitude(word):
     return [1 if word < 0 else 0] + [(abs(word) >> bit) & 1 for bit in range(5, -1, -1)]
 
 
+def repeating_pwl(source, node, levels, start, lead=()):
+    """A PWL source that steps through levels once a data period from start
+    and repeats them, after the (time, from, to) steps of lead."""
+    period = 4 * TLO
+    points = [f"0 {{vdd*{lead[0][1] if lead else levels[-1]}}}"]
+    for change, before, after in lead:
+        points.append(f"{change:.6e} {{vdd*{before}}} {change + EDGE:.6e} {{vdd*{after}}}")
+    for sample, level in enumerate(levels):
+        change = start + sample * period
+        points.append(f"{change:.6e} {{vdd*{levels[sample - 1]}}} {change + EDGE:.6e} {{vdd*{level}}}")
+    points.append(f"{start + len(levels) * period:.6e} {{vdd*{levels[-1]}}}")
+    return f"{source} {node} 0 pwl({' '.join(points)}) r={start:.6e}"
+
+
 def pwl_sources(words, name, index, start):
     """One repeating PWL source a bit. Levels change on the falling edges of CLK_D."""
-    lines = []
-    period = 4 * TLO
     levels = [sign_magnitude(pair[index]) for pair in words]
-    for bit in range(7):
-        node = f"w{name}{6 - bit}"
-        points = [f"0 {{vdd*{levels[-1][bit]}}}"]
-        for sample, level in enumerate(levels):
-            change = start + sample * period
-            before = levels[sample - 1][bit]
-            points.append(f"{change:.6e} {{vdd*{before}}} {change + EDGE:.6e} {{vdd*{level[bit]}}}")
-        repeat = start + len(levels) * period
-        points.append(f"{repeat:.6e} {{vdd*{levels[-1][bit]}}}")
-        lines.append(f"v{node} {node} 0 pwl({' '.join(points)}) r={start:.6e}")
-    return lines
+    return [repeating_pwl(f"vw{name}{6 - bit}", f"w{name}{6 - bit}", [level[bit] for level in levels], start)
+            for bit in range(7)]
 
 
 def decode(word):
@@ -83,15 +86,9 @@ def bit_sources(words, lo_start, static=STATIC_WORDS):
         signals = [(f"{name}{9 - bit}", lambda level, bit=bit: level[0][bit]) for bit in range(10)]
         signals.append((f"{name}s", lambda level: level[1]))
         for node, pick in signals:
-            last = pick(levels[-1])
-            points = [f"0 {{vdd*{pick(held)}}}",
-                      f"{start - period:.6e} {{vdd*{pick(held)}}} {start - period + EDGE:.6e} {{vdd*{last}}}"]
-            for sample, level in enumerate(levels):
-                change = start + sample * period
-                before = pick(levels[sample - 1])
-                points.append(f"{change:.6e} {{vdd*{before}}} {change + EDGE:.6e} {{vdd*{pick(level)}}}")
-            points.append(f"{start + len(levels) * period:.6e} {{vdd*{last}}}")
-            lines.append(f"vd_{node} d_{node} 0 pwl({' '.join(points)}) r={start:.6e}")
+            values = [pick(level) for level in levels]
+            lead = ((start - period, pick(held), values[-1]),)
+            lines.append(repeating_pwl(f"vd_{node}", f"d_{node}", values, start, lead))
     return lines
 
 
