@@ -95,11 +95,12 @@ load ashmap_core
 # Floor plan
 # ------------------------------------------------------------------------------
 # Unit array: 18 columns by 10 rows at 12 by 14 um, the outer ring dummies.
-# Column pair p (columns p and 15-p of the 16 inner ones) holds nets j = 0..3,
-# each in rows j and 7-j of both columns, so every half's four units and
-# every cell's eight share the array's centre. Pairs 0..6 hold cells A_p and
-# B_p (j = 0, 1 the halves of A_p, j = 2, 3 of B_p); pair 7 holds the replica
-# (j = 0, 1) and four inner dummies.
+# Column pair p (inner columns p and 15-p) holds cells A_p and B_p. The first
+# half of A_p takes rows 0-1 of the left column and rows 6-7 of the right one,
+# the second half the mirror image, so each half's four units share the
+# array's centre and the two halves are mirror images, wiring included. Word
+# B does the same in rows 2-5. Pair 7 holds the replica in rows 0-1 and 6-7,
+# and four inner dummies.
 set pitch_x 12.0
 set pitch_y 14.0
 set columns 18
@@ -116,16 +117,23 @@ proc track_x {c j} {
     global track
     return [expr {[column_x [expr {$c + 1}]] + [side $c] * [lindex $track $j]}]
 }
-proc net_of {p j} {
-    if {$p == 7} { return [expr {$j < 2 ? "rd" : "dummy"}] }
-    return "[expr {$j < 2 ? "A" : "B"}]${p}h[expr {$j % 2 + 1}]"
+# row group, which is also the index of the group's track in its column
+proc group_of {r} { return [lindex {0 0 2 2 3 3 1 1} $r] }
+proc group_low {g} { return [lindex {0 6 2 4} $g] }
+proc unit_net {c r} {
+    set p [pair_of $c]
+    set g [group_of $r]
+    if {$p == 7} { return [expr {$g < 2 ? "rd" : "dummy"}] }
+    set word [expr {$g < 2 ? "A" : "B"}]
+    set half [expr {($g % 2 == 0) == ($c < 8) ? 1 : 2}]
+    return ${word}${p}h${half}
 }
 
 set array_bottom -6.5
 set array_top [expr {[row_y [expr {$rows - 1}]] + 6.5}]
 set channel_base [expr {$array_top + 3.0}]
 set line_pitch 0.9
-set tier_base(1) [expr {$channel_base + 31 * $line_pitch + 3.0}]
+set tier_base(1) [expr {$channel_base + 61 * $line_pitch + 3.0}]
 set tier_pitch 45.0
 set tier_base(2) [expr {$tier_base(1) + $tier_pitch}]
 set top [expr {$tier_base(2) + $tier_pitch}]
@@ -158,8 +166,7 @@ for {set ci 0} {$ci < $columns} {incr ci} {
         set r [expr {$ri - 1}]
         set net dummy
         if {$c >= 0 && $c < 16 && $r >= 0 && $r < 8} {
-            set j [expr {min($r, 7 - $r)}]
-            set net [net_of [pair_of $c] $j]
+            set net [unit_net $c $r]
         }
 
         if {$net eq "dummy"} {
@@ -176,7 +183,7 @@ for {set ci 0} {$ci < $columns} {incr ci} {
         via1 [expr {$x + 2.1}] [expr {$y + 6.17}]
 
         # drain to its net's track
-        set tx [track_x $c $j]
+        set tx [track_x $c [group_of $r]]
         rect metal1 [expr {$x - 0.115}] [expr {$y - 0.16}] $tx [expr {$y + 0.16}]
         via1 $tx $y
         via2 $tx $y
@@ -204,35 +211,50 @@ ptap [expr {$array_left + 1.0}] [expr {$array_bottom - 2.75}] [expr {$array_righ
 # ------------------------------------------------------------------------------
 # Channel
 # ------------------------------------------------------------------------------
-# Each net's two columns are joined on a metal4 line of its own. The track
-# under a net's tile runs on up to it; the mirrored one stops at the line.
+# Each net's two columns are joined on a metal4 line of its own, between
+# grounded shield lines, so that every line sees the same neighbours and no
+# half couples into another. The track under a net's tile runs on up to it,
+# the other one stops at the line.
+for {set k 0} {$k <= 30} {incr k} {
+    set y [expr {$channel_base + 2 * $k * $line_pitch}]
+    rect metal4 [expr {[column_x 0] + 5.5}] [expr {$y - 0.2}] [expr {[column_x 16] + 6.5}] [expr {$y + 0.2}]
+    foreach x [list [expr {[column_x 0] + 6.0}] [expr {[column_x 16] + 6.0}]] {
+        via1 $x $y
+        via2 $x $y
+        via3 $x $y
+        square metal3 $x $y 0.6
+    }
+}
 set line 0
 for {set p 0} {$p < 8} {incr p} {
-    for {set j 0} {$j < 4} {incr j} {
-        set net [net_of $p $j]
-        if {$net eq "dummy"} { continue }
-        set y [expr {$channel_base + $line * $line_pitch}]
-        incr line
-        set left [track_x $p $j]
-        set right [track_x [expr {15 - $p}] $j]
-        rect metal4 [expr {$left - 0.2}] [expr {$y - 0.2}] [expr {$right + 0.2}] [expr {$y + 0.2}]
-        via3 $left $y
-        via3 $right $y
-
-        # half 1 and the replica sit over the left column, half 2 over the right
-        set row_low [expr {[row_y [expr {$j + 1}]] - 0.2}]
-        set tier [expr {$j < 2 ? 1 : 2}]
+    foreach word {A B} {
+        if {$p == 7 && $word eq "B"} { continue }
+        set net [expr {$p == 7 ? "rd" : "${word}${p}"}]
+        set g [expr {$word eq "A" ? 0 : 2}]
+        set tier [expr {$word eq "A" ? 1 : 2}]
         set tile_y [expr {$tier_base($tier) + 2.2}]
-        if {$net eq "rd" || $j % 2 == 0} {
-            set left_top $tile_y
-            set right_top $y
-        } else {
-            set left_top $y
-            set right_top $tile_y
+        foreach half {1 2} {
+            set left_g [expr {$half == 1 ? $g : $g + 1}]
+            set right_g [expr {$half == 1 ? $g + 1 : $g}]
+            set left [track_x $p $left_g]
+            set right [track_x [expr {15 - $p}] $right_g]
+            set y [expr {$channel_base + (2 * $line + 1) * $line_pitch}]
+            incr line
+            rect metal4 [expr {$left - 0.2}] [expr {$y - 0.2}] [expr {$right + 0.2}] [expr {$y + 0.2}]
+            via3 $left $y
+            via3 $right $y
+
+            # the first half's tile stands over the left column, the second
+            # half's over the right; both replica tracks of the left column
+            # go up to its tile
+            set left_top [expr {$half == 1 || $p == 7 ? $tile_y : $y}]
+            set right_top [expr {$half == 2 && $p != 7 ? $tile_y : $y}]
+            rect metal3 [expr {$left - 0.2}] [expr {[row_y [expr {[group_low $left_g] + 1}]] - 0.2}] [expr {$left + 0.2}] [expr {$left_top + 0.2}]
+            rect metal3 [expr {$right - 0.2}] [expr {[row_y [expr {[group_low $right_g] + 1}]] - 0.2}] [expr {$right + 0.2}] [expr {$right_top + 0.2}]
+            if {$p < 7} {
+                set end(${net}h${half}) [expr {$half == 1 ? $left : $right}]
+            }
         }
-        rect metal3 [expr {$left - 0.2}] $row_low [expr {$left + 0.2}] [expr {$left_top + 0.2}]
-        rect metal3 [expr {$right - 0.2}] $row_low [expr {$right + 0.2}] [expr {$right_top + 0.2}]
-        set end($net) [list [expr {$j % 2 == 0 || $net eq "rd" ? $left : $right}] $tile_y]
     }
 }
 
@@ -288,7 +310,7 @@ proc tile {c tier word k half} {
     rect metal2 [expr {$xc - $s * 4.9}] [expr {$b + 2.04}] [expr {$xc + $s * 4.45}] [expr {$b + 2.36}]
     rect metal2 [expr {$xc - $s * 4.44}] [expr {$b + 3.04}] [expr {$xc + $s * 1.88}] [expr {$b + 3.36}]
     rect metal2 [expr {$xc - $s * 1.44}] [expr {$b + 4.04}] [expr {$xc + $s * 4.88}] [expr {$b + 4.36}]
-    via2 [lindex $end($net) 0] [expr {$b + 2.2}]
+    via2 $end($net) [expr {$b + 2.2}]
 
     # cp and cn risers
     set xp [expr {$xc - $s * 3.0}]
