@@ -1,5 +1,5 @@
 # ==============================================================================
-# Makefile  Netlists, logic image, benches and tests
+# Makefile  Netlists, layout, logic image, benches and tests
 # ==============================================================================
 
 PDK_ROOT   ?= /opt/pdk
@@ -11,9 +11,11 @@ PYTHON     ?= python3
 LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic test clean stimulus bench-% crossed-% design-%
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: netlists logic
+.PHONY: all netlists layout logic test clean stimulus bench-% crossed-% design-%
+
+all: netlists layout logic
 
 # ------------------------------------------------------------------------------
 # Leaf netlists
@@ -50,6 +52,24 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	    rm -f $@; exit 1; \
 	fi; \
 	rm -f $(@:.spice=.err)
+
+# ------------------------------------------------------------------------------
+# Core layout
+# ------------------------------------------------------------------------------
+# Magic reports a Tcl error in the script and carries on, so the log is read
+# and the top cell must have been written.
+layout: build/layout/ashmap_core.mag
+
+build/layout/ashmap_core.mag: layout/ashmap_core.tcl
+	@mkdir -p $(@D)
+	@rm -f $(@D)/*.mag $(@D)/*.gds
+	@cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >magic.log 2>&1 \
+	    || { echo "layout failed: magic exit $$?"; exit 1; }
+	@if grep -i -E 'error|can.t|not found' $(@D)/magic.log; then echo "layout failed"; rm -f $@; exit 1; fi
+	@test -s $@ && test -s $(@D)/ashmap_core.gds || { echo "layout failed: no cell written"; exit 1; }
+
+doc/ashmap_core_layout.png: build/layout/ashmap_core.mag layout/plot.py
+	$${PYTHON_EXE:-$(PYTHON)} layout/plot.py build/layout/ashmap_core.gds $@
 
 # ------------------------------------------------------------------------------
 # Logic image for co-simulation

@@ -64,8 +64,6 @@ xcore   vdd 0 outp outn vb vcas it im range s
 + ashmap_core
 xbin_a  0 outp outn vb vcas 0 0 0 0 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on ashmap_binary
 xbin_b  0 outp outn vb vcas 0 0 0 0 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on ashmap_binary
-cw_vb   vb 0 150f
-cw_vcas vcas 0 100f
 xff     0 cmp_out 0 0 vdd vdd ff_q sky130_fd_sc_hd__dfxtp_1
 
 * ------------------------------------------------------------------------------

@@ -72,9 +72,6 @@ xcore   vdd 0 outp outn vb vcas it im range iref_ext
 + ashmap_core
 xbin_a  0 outp outn vb vcas 0 0 0 0 0 0 on on 0 0 na pa 0 0 na pa 0 0 na pa 0 0 na pa ashmap_binary
 xbin_b  0 outp outn vb vcas 0 0 0 0 0 0 on on 0 0 nb pb 0 0 nb pb 0 0 nb pb 0 0 nb pb ashmap_binary
-cw_vb   vb 0 150f
-cw_vcas vcas 0 100f
-cw_s    iref_ext 0 50f
 
 xlogic vdd 0 clk_d clk_t rst_n range trim_start cmp_out
 + word word word word word word word word word word word word word word

@@ -405,3 +405,64 @@ the figures.
 
 The clocks figures were taken before the clocks bench's window was shortened
 from 115 ns to 85 ns; the circuit was the same.
+
+2.7 Core layout
+---------------
+
+Each failure below was met while the layout script of ashmap_core was brought
+to a clean DRC and LVS in the analog configuration, or on its extracted
+netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Every generated device cell was written empty, and LVS found no
+       device in the layout.
+     - The script defined its own Tcl procedure named snap, which replaced
+       Magic's command of that name, and the kit's device generator calls
+       that command while it draws.
+     - The procedure was renamed on_grid. No other name of the script is a
+       Magic command.
+   * - 756 spacing errors to wide metal1 (met1.3b) around the ground bands.
+     - The ground bands between unit columns were 3.1 um wide, so every
+       gate pad and strip within 0.28 um of them fell under the wide-metal
+       rule.
+     - Bands of 2.4 um, joined to the unit sources by three short pieces
+       each side, so that no part of the ground metal is wider than 3 um.
+   * - 968 metal1 spacing errors at the unit gate pads (met1.2).
+     - The widened gate pad was drawn 0.135 um from the drain and source
+       strips, whose metal reaches 0.06 um past their last contact.
+     - The pad was moved up by 0.03 um, with its vias and the VB lines.
+   * - Metal1 minimum area at the quad switches' gate pads, and metal3
+       minimum area at the drain via stacks.
+     - The kit's pads of a 0.15 um gate are 0.076 um², under the 0.083 um²
+       rule once the label's square no longer covered them, and a lone via2
+       leaves 0.16 um² of metal3.
+     - Each gate pad is widened to 0.44 um, and each via stack gets a
+       0.6 um square of metal3.
+   * - P-diffusion more than 15 um from an n-tap (LU.3) at the range
+       switches and the inverter.
+     - The well's only tap ran along the mirror's top edge.
+     - A second tap row between the mirror and the switches, tied to the
+       VDD spine.
+   * - The extracted leg of the first half of cell A0 carried 70.1 fF
+       against 78.9 fF for its second half, and other cells differed by up
+       to 6 fF.
+     - Each half's two columns were joined on a metal4 line in a shared
+       channel, and adjacent lines coupled about 19 fF to each other, so a
+       line's load depended on its neighbours. The two halves also used
+       tracks at different offsets and rows.
+     - The second half is now the mirror image of the first, units, tracks
+       and tile together, and every channel line runs between grounded
+       shield lines. The halves of each cell now differ by 0.2 fF at most
+       (84.4 and 84.5 fF for A0).
+   * - The range-mirror fault, which patches the schematic alone, would no
+       longer have moved range_ratio.
+     - Once ashmap_core is drawn, every bench simulates its extracted
+       netlist, which the schematic does not change.
+     - The fault now makes the same slip in the schematic and in the layout
+       script, so the layout still matches and range_ratio falls.

@@ -534,4 +534,5 @@ pin VSS metal1 [expr {[column_x -1] + 7.0}] [row_y 4]
 cellname delete ashmap_core_devices
 cellname delete (UNNAMED)
 writeall force
+gds write ashmap_core
 quit -noprompt

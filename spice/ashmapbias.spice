@@ -78,7 +78,8 @@ xcell_b0 B_BIT0 B_SIGN clk1 clk2 lo_b lob_b tb23 tb22 tb21 tb20 tb19 tb18 tb17 t
 * Estimated wire loads
 * ------------------------------------------------------------------------------
 * LO lines and data clocks each cross the 20 cells of the array, about 400 um
-* of second metal. The outputs run to the pads on wide top metal.
+* of second metal. The outputs run from the drawn core to the pads on wide top
+* metal. The core's own nets are extracted with its layout.
 cw_lo_a   lo_a   VSS 60f
 cw_lob_a  lob_a  VSS 60f
 cw_lo_b   lo_b   VSS 60f
@@ -87,9 +88,4 @@ cw_clk1   clk1   VSS 60f
 cw_clk2   clk2   VSS 60f
 cw_outp   OUTP   VSS 300f
 cw_outn   OUTN   VSS 300f
-cw_vb     vb     VSS 150f
-cw_vcas   vcas   VSS 100f
-cw_it     it     VSS 20f
-cw_im     im     VSS 20f
-cw_s      IREF_EXT VSS 50f
 .ends

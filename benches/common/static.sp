@@ -57,5 +57,3 @@ xcore   vdd 0 outp outn vb vcas it im range iref_ext
 + ashmap_core
 xbin_a  0 outp outn vb vcas 0 0 0 0 0 0 on on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on ashmap_binary
 xbin_b  0 outp outn vb vcas 0 0 0 0 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on ashmap_binary
-cw_vb   vb 0 150f
-cw_vcas vcas 0 100f
