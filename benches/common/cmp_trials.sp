@@ -72,15 +72,18 @@ XFF    VSS CMP_OUT VSS VSS VDD VDD ff_q  sky130_fd_sc_hd__dfxtp_1
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
+* KLU for the operating points and the transient, because .noise needs SPARSE
+option klu
 save v(S) v(CMP_OUT) v(xcmp.VT) i(VSENSE) v(unit) v(VDD) v(xcmp.pa) v(xcmp.pb)
 
 * replica current at code 12 with S held at the nominal target
-* The operating point is solved five times, each with IREF_EXT at the last
+* The operating point is solved four times, each with IREF_EXT at the last
 * replica current, until S sits at VT. The replica moves by 30 uA/V of S at
-* ff_hot in the high range, so one pass read 6 uA low and centred the search
-* window off the trip.
+* ff_hot in the high range, so one pass read 6 uA low and the fourth is within
+* about 1 nA. A DC sweep of IREF_EXT would cost less, but with
+* ngbehavior=hsa each of its points needs gmin stepping.
 op
-repeat 4
+repeat 3
   let iguess = i(VSENSE)
   alter @iext[pwl] = [ 0 $&iguess 1u $&iguess 2u $&iguess 3u $&iguess 4u $&iguess 5u $&iguess ]
   op
@@ -91,9 +94,9 @@ let vdd_op = v(VDD)
 
 * loop state lives in the const plot, which every later plot can see
 setplot const
-let iunit = op5.iunit_op
-let icenter = op5.icenter_op
-let vlevel = op5.vdd_op
+let iunit = op4.iunit_op
+let icenter = op4.icenter_op
+let vlevel = op4.vdd_op
 let tstep = 1u
 let window = 0.01*iunit
 let steps = 5
@@ -228,6 +231,7 @@ alter @iext[pwl] = [ 0 $&ihold 1u $&ihold 2u $&ihold 3u $&ihold 4u $&ihold 5u $&
 alter @vt4[pwl] = [ 0 0 1u 0 2u 0 3u 0 4u 0 5u 0 ]
 alter @vt3[pwl] = [ 0 $&vlevel 1u $&vlevel 2u $&vlevel 3u $&vlevel 4u $&vlevel 5u $&vlevel ]
 delete all
+option sparse
 noise v(xcmp.pa, xcmp.pb) IEXT dec 20 100k 10g
 let out_pre = onoise_total
 ac lin 1 100k 100k
