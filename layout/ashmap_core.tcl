@@ -25,7 +25,6 @@ proc square {layer x y size} {
 proc via1 {x y} { square via1 $x $y 0.32 }
 proc via2 {x y} { square via2 $x $y 0.40 }
 proc via3 {x y} { square via3 $x $y 0.40 }
-proc via4 {x y} { square via4 $x $y 1.60 }
 
 proc place {cell x y} {
     set x [on_grid $x]
@@ -105,7 +104,9 @@ set pitch_x 12.0
 set pitch_y 14.0
 set columns 18
 set rows 10
-set track {-2.5 -0.6 0.6 2.5}
+# Track offsets of the four row groups. The second word's tile track passes
+# through the first tier on the tile's centre line, as far from cp as from cn.
+set track {-2.5 -1.2 0.0 1.2}
 
 proc column_x {column} { global pitch_x; return [expr {$column * $pitch_x}] }
 proc row_y {row} { global pitch_y; return [expr {$row * $pitch_y}] }
@@ -296,27 +297,30 @@ proc tile {c tier word k half} {
     set b $tier_base($tier)
     set net ${word}${k}h${half}
 
-    # quad: P1 N1 P2 N2, sources on h, drains on cp or cn
-    set u {-4.5 -1.5 1.5 4.5}
+    # quad: P1 and P2 on the cp side, N1 and N2 mirrored on the cn side, so
+    # that h couples equally into both legs. Sources outer on h.
+    set u {-4.5 1.5 -1.5 4.5}
     for {set i 0} {$i < 4} {incr i} {
-        set x [expr {$xc + $s * [lindex $u $i]}]
+        set ui [lindex $u $i]
+        set x [expr {$xc + $s * $ui}]
+        set outer [expr {$ui < 0 ? -0.22 : 0.22}]
         place $cell(switch) $x [expr {$b + 3.0}]
         set bit [expr {8 * $k + 4 * ($half - 1) + $i}]
         rect metal1 [expr {$x - 0.22}] [expr {$b + 0.765}] [expr {$x + 0.22}] [expr {$b + 0.995}]
         pin G${word}\[$bit\] metal1 $x [expr {$b + 0.88}] 0.2
-        via1 [expr {$x - $s * 0.22}] [expr {$b + 2.2}]
-        via1 [expr {$x + $s * 0.22}] [expr {$b + ($i % 2 == 0 ? 3.2 : 4.2)}]
+        via1 [expr {$x + $s * $outer}] [expr {$b + 2.2}]
+        via1 [expr {$x - $s * $outer}] [expr {$b + 3.2}]
     }
-    rect metal2 [expr {$xc - $s * 4.9}] [expr {$b + 2.04}] [expr {$xc + $s * 4.45}] [expr {$b + 2.36}]
-    rect metal2 [expr {$xc - $s * 4.44}] [expr {$b + 3.04}] [expr {$xc + $s * 1.88}] [expr {$b + 3.36}]
-    rect metal2 [expr {$xc - $s * 1.44}] [expr {$b + 4.04}] [expr {$xc + $s * 4.88}] [expr {$b + 4.36}]
+    rect metal2 [expr {$xc - $s * 4.88}] [expr {$b + 2.04}] [expr {$xc + $s * 4.88}] [expr {$b + 2.36}]
+    rect metal2 [expr {$xc - $s * 4.44}] [expr {$b + 3.04}] [expr {$xc - $s * 1.12}] [expr {$b + 3.36}]
+    rect metal2 [expr {$xc + $s * 1.12}] [expr {$b + 3.04}] [expr {$xc + $s * 4.44}] [expr {$b + 3.36}]
     via2 $end($net) [expr {$b + 2.2}]
 
     # cp and cn risers
     set xp [expr {$xc - $s * 3.0}]
     set xn [expr {$xc + $s * 3.0}]
     rect metal2 [expr {$xp - 0.16}] [expr {$b + 3.04}] [expr {$xp + 0.16}] [expr {$b + 23.16}]
-    rect metal2 [expr {$xn - 0.16}] [expr {$b + 4.04}] [expr {$xn + 0.16}] [expr {$b + 23.16}]
+    rect metal2 [expr {$xn - 0.16}] [expr {$b + 3.04}] [expr {$xn + 0.16}] [expr {$b + 23.16}]
 
     # keep-alive sources: drains inner, sources to the ground bands
     place $cell(keep) $xp [expr {$b + 13.0}]
@@ -351,25 +355,25 @@ for {set p 0} {$p < 7} {incr p} {
 # replica: two switches with their gates on VDD, cascode with its drain on S
 set xc [column_x 8]
 set b $tier_base(1)
-place $cell(switch) [expr {$xc - 1.0}] [expr {$b + 3.0}]
 place $cell(switch) [expr {$xc + 1.0}] [expr {$b + 3.0}]
-via1 [expr {$xc - 1.22}] [expr {$b + 2.2}]
-via1 [expr {$xc + 1.22}] [expr {$b + 2.2}]
-rect metal2 [expr {$xc - 2.8}] [expr {$b + 2.04}] [expr {$xc + 1.38}] [expr {$b + 2.36}]
+place $cell(switch) [expr {$xc + 2.6}] [expr {$b + 3.0}]
+via1 [expr {$xc + 0.78}] [expr {$b + 2.2}]
+via1 [expr {$xc + 2.82}] [expr {$b + 2.2}]
+rect metal2 [expr {$xc - 2.8}] [expr {$b + 2.04}] [expr {$xc + 2.98}] [expr {$b + 2.36}]
 via2 [track_x 7 0] [expr {$b + 2.2}]
 via2 [track_x 7 1] [expr {$b + 2.2}]
-via1 [expr {$xc - 0.78}] [expr {$b + 4.2}]
-via1 [expr {$xc + 0.78}] [expr {$b + 4.2}]
-rect metal2 [expr {$xc - 0.94}] [expr {$b + 4.04}] [expr {$xc + 0.94}] [expr {$b + 4.36}]
-rect metal2 [expr {$xc - 0.16}] [expr {$b + 4.04}] [expr {$xc + 0.16}] [expr {$b + 23.16}]
+via1 [expr {$xc + 1.22}] [expr {$b + 4.2}]
+via1 [expr {$xc + 2.38}] [expr {$b + 4.2}]
+rect metal2 [expr {$xc + 1.06}] [expr {$b + 4.04}] [expr {$xc + 2.54}] [expr {$b + 4.36}]
+rect metal2 [expr {$xc + 1.64}] [expr {$b + 4.04}] [expr {$xc + 1.96}] [expr {$b + 23.16}]
 place $cell(repcascode) $xc [expr {$b + 32.0}]
-rect metal2 [expr {$xc - 0.95}] [expr {$b + 22.84}] [expr {$xc + 0.95}] [expr {$b + 23.16}]
+rect metal2 [expr {$xc - 0.95}] [expr {$b + 22.84}] [expr {$xc + 1.96}] [expr {$b + 23.16}]
 via1 [expr {$xc - 0.79}] [expr {$b + 23.0}]
 via1 [expr {$xc + 0.79}] [expr {$b + 23.0}]
 pin S metal1 $xc [expr {$b + 32.0}]
-rect metal1 [expr {$xc - 1.2}] [expr {$b + 0.2}] [expr {$xc + 1.2}] [expr {$b + 0.995}]
-via1 $xc [expr {$b + 0.4}]
-rect metal2 $vdd_spine [expr {$b + 0.24}] $xc [expr {$b + 0.56}]
+rect metal1 [expr {$xc + 0.6}] [expr {$b + 0.2}] [expr {$xc + 3.0}] [expr {$b + 0.995}]
+via1 [expr {$xc + 1.8}] [expr {$b + 0.4}]
+rect metal2 $vdd_spine [expr {$b + 0.24}] [expr {$xc + 1.96}] [expr {$b + 0.56}]
 
 # gate lines of each tier: VB for the keep-alives, VCAS for the cascodes
 foreach tier {1 2} {
@@ -382,13 +386,14 @@ rect metal1 [expr {$vcas_spine - 0.4}] [expr {$tier_base(1) + 21.45}] [expr {$vc
 pin VB metal1 $vb_spine [expr {[row_y 4] + 2.0}]
 pin VCAS metal1 $vcas_spine [expr {$tier_base(1) + 30.0}]
 
-# output buses: OUTN and OUTP of each tier on metal4, joined on metal5
+# output buses: OUTN and OUTP of each tier on metal4, 7 um wide for up to
+# 8 mA, joined on metal5 through via arrays
 foreach tier {1 2} {
     set b $tier_base($tier)
     rect metal4 -6.0 [expr {$b + 23.5}] [expr {[column_x 16] + 12.0}] [expr {$b + 30.5}]
     rect metal4 -6.0 [expr {$b + 33.5}] [expr {[column_x 16] + 12.0}] [expr {$b + 40.5}]
-    via4 -4.0 [expr {$b + 37.0}]
-    via4 [expr {[column_x 16] + 10.0}] [expr {$b + 27.0}]
+    rect via4 -5.5 [expr {$b + 34.0}] -2.5 [expr {$b + 40.0}]
+    rect via4 [expr {[column_x 16] + 8.5}] [expr {$b + 24.0}] [expr {[column_x 16] + 11.5}] [expr {$b + 30.0}]
 }
 rect metal5 -6.0 [expr {$tier_base(1) + 33.5}] -2.0 [expr {$tier_base(2) + 40.5}]
 rect metal5 [expr {[column_x 16] + 8.0}] [expr {$tier_base(1) + 23.5}] [expr {[column_x 16] + 12.0}] [expr {$tier_base(2) + 30.5}]
