@@ -33,6 +33,22 @@ quarter-period offset does not depend on where CLK_D's edges fall.
  LO_I, LO_IB, LO_Q, LO_QB, CLK_D ─► LO buffers ─► cells (retiming flops, static gates, quads)
 ```
 
+## Layout
+
+The array core, ashmap_core, is drawn by one Magic script and is DRC-clean
+and LVS-matched. Its 120 unit sources stand in an array of 16 by 8 with a
+ring of dummies. Each cell's two halves take point-symmetric pairs of rows in
+two mirrored columns, so every half's four units and every cell's eight share
+the array's centre, and the second half of a cell is the mirror image of the
+first, wiring included. The replica takes the two centre columns. Above the
+array, each half's quad, keep-alive pair and cascode pair stand over one of
+its columns, word A in the first tier and word B in the second, and the two
+columns of each half are joined on a shielded metal4 line. The range mirror's
+nine units and two dummies are interdigitated in one row below the array,
+with its switches and the range inverter. The core measures 230 by 333 um.
+
+![Layout of ashmap_core](doc/ashmap_core_layout.png)
+
 ## Results
 
 All figures below come from the schematic, since no block is drawn yet. They
@@ -109,8 +125,8 @@ sum is over the plan's 200 CPU minutes, so ci_time stands in signoff/pending.
 
 ## Commands
 
-The project needs ngspice, xschem, Icarus Verilog, Python 3 with pytest, the
-SKY130 PDK under PDK_ROOT, and `signoff`, the sign-off command of this
+The project needs ngspice, xschem, Magic, Icarus Verilog, Python 3 with
+pytest, the SKY130 PDK under PDK_ROOT, and `signoff`, the sign-off command of this
 workplace, which runs the benches at every corner and judges each figure
 against the specification. Its last line is the verdict, and only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is listed in
@@ -130,8 +146,9 @@ The whole sign-off, as CI runs it:
 
 Runs outside CI have their own targets: `make crossed-BENCH` runs a bench at
 the crossed corners, `make design-slice` runs the two-cell slice of the array,
-and `make stimulus` remakes the committed word and bit sources of the tone
-benches.
+`make stimulus` remakes the committed word and bit sources of the tone
+benches, and `make doc/ashmap_core_layout.png` redraws the picture of the
+core's layout.
 
 ## Repository
 
@@ -140,6 +157,7 @@ The folders are listed below.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics and symbols |
+| layout/ | Magic script of the drawn core and the script of its picture |
 | spice/ | top level and the co-simulated logic with its output buffers |
 | benches/ | ngspice testbenches, with shared parts in benches/common and the design slice in benches/design |
 | rtl/ | SystemVerilog logic |
