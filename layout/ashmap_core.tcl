@@ -72,8 +72,8 @@ proc device {name args} {
 }
 # unit source, 24/4 as two fingers of 12 with the drain in the middle
 device unit sky130::sky130_fd_pr__nfet_01v8 unit w 12 l 4 nf 2 guard 0 botc 0
-# keep-alive source, 12/4
-device keep sky130::sky130_fd_pr__nfet_01v8 keep w 12 l 4 nf 1 guard 0 topc 0
+# keep-alive source, 12/2, a quarter of a half
+device keep sky130::sky130_fd_pr__nfet_01v8 keep w 12 l 2 nf 1 guard 0 topc 0
 # quad switch, 4/0.15
 device switch sky130::sky130_fd_pr__nfet_01v8 switch w 4 l 0.15 nf 1 guard 0 topc 0
 # cascode, thick oxide 20/0.5
@@ -323,12 +323,12 @@ proc tile {c tier word k half} {
     rect metal2 [expr {$xn - 0.16}] [expr {$b + 3.04}] [expr {$xn + 0.16}] [expr {$b + 23.16}]
 
     # keep-alive sources: drains inner, sources to the ground bands
-    place $cell(keep) $xp [expr {$b + 13.0}]
-    place $cell(keep) $xn [expr {$b + 13.0}]
-    rect metal2 $xp [expr {$b + 9.84}] [expr {$xc - $s * 0.855}] [expr {$b + 10.16}]
-    rect metal2 $xn [expr {$b + 9.84}] [expr {$xc + $s * 0.855}] [expr {$b + 10.16}]
-    via1 [expr {$xc - $s * 0.855}] [expr {$b + 10.0}]
-    via1 [expr {$xc + $s * 0.855}] [expr {$b + 10.0}]
+    place $cell(keep) [expr {$xc - $s * 4.0}] [expr {$b + 13.0}]
+    place $cell(keep) [expr {$xc + $s * 4.0}] [expr {$b + 13.0}]
+    rect metal2 $xp [expr {$b + 9.84}] [expr {$xc - $s * 2.855}] [expr {$b + 10.16}]
+    rect metal2 $xn [expr {$b + 9.84}] [expr {$xc + $s * 2.855}] [expr {$b + 10.16}]
+    via1 [expr {$xc - $s * 2.855}] [expr {$b + 10.0}]
+    via1 [expr {$xc + $s * 2.855}] [expr {$b + 10.0}]
 
     # cascodes: sources inner from the risers, drains outer up to the buses
     place $cell(cascode) $xp [expr {$b + 32.0}]
