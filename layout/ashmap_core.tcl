@@ -41,18 +41,11 @@ proc pin {name layer x y {size 0.30}} {
     label $name FreeSans 0.2um 0 0 0 c $layer
 }
 
-# p-tap strip with its contacts up to metal1
-proc ptap {x1 y1 x2 y2} {
-    rect psd $x1 $y1 $x2 $y2
-    rect psc [expr {$x1 + 0.17}] [expr {$y1 + 0.17}] [expr {$x2 - 0.17}] [expr {$y2 - 0.17}]
-    rect locali [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    rect mcon [expr {$x1 + 0.17}] [expr {$y1 + 0.17}] [expr {$x2 - 0.17}] [expr {$y2 - 0.17}]
-    rect metal1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-}
-
-proc ntap {x1 y1 x2 y2} {
-    rect nsd $x1 $y1 $x2 $y2
-    rect nsc [expr {$x1 + 0.17}] [expr {$y1 + 0.17}] [expr {$x2 - 0.17}] [expr {$y2 - 0.17}]
+# tap strip with its contacts up to metal1: psd and psc for the substrate,
+# nsd and nsc for the well
+proc tap {diffusion contact x1 y1 x2 y2} {
+    rect $diffusion $x1 $y1 $x2 $y2
+    rect $contact [expr {$x1 + 0.17}] [expr {$y1 + 0.17}] [expr {$x2 - 0.17}] [expr {$y2 - 0.17}]
     rect locali [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
     rect mcon [expr {$x1 + 0.17}] [expr {$y1 + 0.17}] [expr {$x2 - 0.17}] [expr {$y2 - 0.17}]
     rect metal1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
@@ -202,12 +195,12 @@ for {set ri 1} {$ri < $rows - 1} {incr ri} {
 for {set ci -1} {$ci < $columns} {incr ci} {
     set xb [expr {[column_x $ci] + 6.0}]
     rect metal1 [expr {$xb - 1.2}] [expr {$array_bottom - 3.0}] [expr {$xb + 1.2}] $array_top
-    ptap [expr {$xb - 0.5}] [expr {$array_bottom}] [expr {$xb + 0.5}] [expr {$array_top - 0.5}]
+    tap psd psc [expr {$xb - 0.5}] [expr {$array_bottom}] [expr {$xb + 0.5}] [expr {$array_top - 0.5}]
 }
 set array_left [expr {[column_x -1] + 4.8}]
 set array_right [expr {[column_x $columns] - 4.8}]
 rect metal1 $array_left [expr {$array_bottom - 3.0}] $array_right [expr {$array_bottom - 1.5}]
-ptap [expr {$array_left + 1.0}] [expr {$array_bottom - 2.75}] [expr {$array_right - 1.0}] [expr {$array_bottom - 1.75}]
+tap psd psc [expr {$array_left + 1.0}] [expr {$array_bottom - 2.75}] [expr {$array_right - 1.0}] [expr {$array_bottom - 1.75}]
 
 # ------------------------------------------------------------------------------
 # Channel
@@ -263,7 +256,7 @@ for {set p 0} {$p < 8} {incr p} {
 proc band {xb y1 y2} {
     rect metal1 [expr {$xb - 0.97}] $y1 [expr {$xb + 0.97}] $y2
     if {$y2 - $y1 > 1.5} {
-        ptap [expr {$xb - 0.3}] [expr {$y1 + 0.3}] [expr {$xb + 0.3}] [expr {$y2 - 0.3}]
+        tap psd psc [expr {$xb - 0.3}] [expr {$y1 + 0.3}] [expr {$xb + 0.3}] [expr {$y2 - 0.3}]
     }
 }
 proc bridge {xb y1 y2} {
@@ -417,11 +410,11 @@ proc mirror_x {k} { global mirror_x0 mirror_pitch; return [expr {$mirror_x0 + $k
 set first [mirror_x 0]
 set last [mirror_x 10]
 rect nwell [expr {$first - 6.5}] [expr {$switch_y - 3.6}] [expr {$last + 6.5}] [expr {$mirror_y + 7.6}]
-ntap [expr {$first - 5.5}] [expr {$mirror_y + 6.55}] [expr {$last + 4.3}] [expr {$mirror_y + 7.1}]
+tap nsd nsc [expr {$first - 5.5}] [expr {$mirror_y + 6.55}] [expr {$last + 4.3}] [expr {$mirror_y + 7.1}]
 rect metal1 [expr {$first - 5.5}] [expr {$mirror_y + 6.55}] [expr {$last + 4.3}] [expr {$mirror_y + 7.1}]
 
 # second well tap between the mirror and the switches, tied to the VDD spine
-ntap [expr {$first - 5.5}] [expr {$switch_y + 5.75}] [expr {$last + 4.3}] [expr {$switch_y + 6.3}]
+tap nsd nsc [expr {$first - 5.5}] [expr {$switch_y + 5.75}] [expr {$last + 4.3}] [expr {$switch_y + 6.3}]
 rect metal1 [expr {$vdd_spine - 0.2}] [expr {$switch_y + 5.75}] [expr {$last + 4.3}] [expr {$switch_y + 6.3}]
 via1 $vdd_spine [expr {$switch_y + 6.02}]
 
@@ -528,7 +521,7 @@ foreach y [list [expr {$switch_y - 0.64}] [expr {$switch_y - 7.5}]] {
 rect metal3 [expr {$xi - 0.2}] [expr {$switch_y - 7.7}] [expr {$xi + 0.2}] [expr {$switch_y - 0.44}]
 
 # NMOS source to its tap and the ground line
-ptap [expr {$xi - 3.0}] [expr {$switch_y - 8.0}] [expr {$xi - 1.5}] [expr {$switch_y - 6.0}]
+tap psd psc [expr {$xi - 3.0}] [expr {$switch_y - 8.0}] [expr {$xi - 1.5}] [expr {$switch_y - 6.0}]
 rect metal1 [expr {$xi - 2.85}] [expr {$switch_y - 7.0}] [expr {$xi - 0.105}] [expr {$switch_y - 6.7}]
 rect metal1 [expr {$xi - 2.85}] [expr {$switch_y - 7.9}] [expr {$xi - 2.35}] [expr {$switch_y - 3.6}]
 
