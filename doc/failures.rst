@@ -466,3 +466,42 @@ netlist.
        netlist, which the schematic does not change.
      - The fault now makes the same slip in the schematic and in the layout
        script, so the layout still matches and range_ratio falls.
+
+2.8 Rows on the extracted core
+------------------------------
+
+Once every bench simulated the extracted core, one row moved out of its
+bound. Each attempt below was a whole-bench run at tt with `signoff sim`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - main_typical read 0.673 dB against its 0.5 dB bound (0.394 dB on the
+       schematic), and the image bench's wanted sideband rose from 0.31 dB to
+       0.53 dB over the static full scale in the low range. The wanted
+       sideband came out above the ideal in both.
+     - The extracted leg nodes add wiring capacitance to each half's common
+       source h (about 85 fF) and to each cascode's source (11.5 fF), so more
+       charge moves at every LO edge. Image runs on copies of the extracted
+       netlist with the wiring capacitors of h removed, or of the cascode
+       sources removed, read 0.33 dB and 0.32 dB; without only the coupling
+       between them, 0.46 dB; without those of OUTP and OUTN, 0.54 dB.
+     - First attempt: the quad was mirrored about the tile's centre, so that
+       h couples equally into both legs (1.83 and 1.82 fF), and the second
+       word's track was moved to the tile's centre line. main_typical read
+       0.660 dB and the image bench's wanted sideband 0.52 dB.
+   * - main_typical at 0.660 dB after the first attempt.
+     - The off leg's cascode source still swings between the keep-alive
+       level and the full half current, and its extracted capacitance turns
+       each swing into charge at the output.
+     - Second attempt: each leg's keep-alive source was raised from an
+       eighth to a quarter of its half (L from 4 to 2 um, W unchanged, in the
+       core and the binary cells). main_typical read 0.491 dB, the image
+       bench's wanted sideband 0.36 dB and its image -53.7 dBc in the low
+       range, and power rose from 38.96 to 44.70 mW, all at tt. The image of
+       the whole bench's LO/16 tone, which no row bounds, read -45.0 dBc
+       against -49.6 dBc before.

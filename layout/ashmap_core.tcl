@@ -130,7 +130,6 @@ set line_pitch 0.9
 set tier_base(1) [expr {$channel_base + 61 * $line_pitch + 3.0}]
 set tier_pitch 45.0
 set tier_base(2) [expr {$tier_base(1) + $tier_pitch}]
-set top [expr {$tier_base(2) + $tier_pitch}]
 set vb_spine -10.0
 set vdd_spine -13.0
 set vcas_spine 216.0
