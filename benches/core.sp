@@ -36,7 +36,8 @@ rbal_n   vddio_n vddio 0.1
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
-* The cascode bias generator, drawn as a schematic, turns IM into VB and VCAS.
+* The cascode bias generator, simulated from its schematic, turns IM into VB
+* and VCAS.
 * Word A's seven cells turn on P1 alone, so all 56 units reach OUTP; word B is
 * off. The keep-alive sources add the same current to both legs.
 .include ../build/xschem/ashmap_casbias.spice
