@@ -54,6 +54,9 @@ vd_bs d_bs 0 pwl(0 {vdd} {tword} {vdd} {tword+tedge} 0)
 * ==============================================================================
 .control
 set num_threads=1
+* Records carry 13 digits, because steps under 10 ps near the LO's start
+* print equal times at the default 7.
+set numdgt=12
 option klu
 save vsense_p#branch vsense_n#branch
 tran 50p 166n 0 10n

@@ -24,6 +24,9 @@
 * ==============================================================================
 .control
 set num_threads=1
+* Records carry 13 digits, because steps under 10 ps near the LO's start
+* print equal times at the default 7.
+set numdgt=12
 option klu
 save vsense_p#branch vsense_n#branch
 tran 50p 212.5n 0 10n

@@ -47,6 +47,9 @@ xlogic vdd 0 clk_d clk_t rst_n range trim_start cmp_out
 * The XSPICE bridges drop trtol to 1 unless xtrtol restores it.
 .control
 set num_threads=1
+* Records carry 13 digits, because steps under 10 ps near the LO's start
+* print equal times at the default 7.
+set numdgt=12
 set xtrtol=7
 option klu
 save vsense_p#branch vsense_n#branch trim_done trim_sat vdd
