@@ -60,7 +60,9 @@ from its schematic. In that run the analog configuration ended
 `SIGNOFF PASS ashmap_core` (DRC, LVS, extraction, the core's own row and the
 layout fault), and the transmit DAC's spec check passed 25 of 31 items; the
 six open items are the model's, the logic benches' and the flow's rows, which
-are not built yet and stand in signoff/pending. Each cell gives tt, ss_cold
+are not built yet and stand in signoff/pending, so its verdict was
+`SIGNOFF OPEN ashmapbias (not signed off)`. Later commits change documents
+only. Each cell gives tt, ss_cold
 and ff_hot in that order. Mismatch cells give 30 fixed-seed samples at each
 listed corner, and where a row sets both ranges or every CLK_D offset, the
 cell gives the worst, or the low range first and the high range second.
