@@ -4,7 +4,6 @@
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 # layers shown, bottom to top: (layer, datatype, colour)
