@@ -1,0 +1,470 @@
+# ==============================================================================
+# model.py  Real-number array model, its parameters and its figures
+# ==============================================================================
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from . import fourier, ideal, post
+from .lo import FLO, TLO
+from .records import RecordError, read_columns, waveform
+from .stimulus import tone_words
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = ["model/ashmap_half.sv", "model/ashmap_word.sv", "model/ashmap_lo.sv", "model/ashmap_model.sv",
+           "rtl/ashmap_decoder.sv"]
+
+# ------------------------------------------------------------------------------
+# Timing of the model's runs
+# ------------------------------------------------------------------------------
+# The model holds its LO until LO_START, as the decks do, so that the records
+# are measured by the functions of ashmap.post. The transistor decks start
+# their LO at 0.1 us (orthogonal) and 20 ns (timing).
+LO_START = 0.1e-6
+TIMING_START = 20e-9
+NS = 1e-9
+STEP_PS = 2.0
+MISMATCH_STEP_PS = 4.0
+DRAWS = 30
+UNITS_DRAWN = 64
+NOMINAL_UNIT = 16.129e-6
+
+# Two tones three and five cycles in 32 data periods, each of radius 21, so
+# that |I| + |Q| stays within 62
+TWO_TONE_BINS = (3, 5)
+TWO_TONE_PERIODS = 32
+TWO_TONE_RADIUS = 21
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Transistor runs
+# ------------------------------------------------------------------------------
+def run_deck(source, work, name, extra=""):
+    """Runs a deck of benches/model in work with the corner's header and cells.
+
+    Relative includes are made absolute, and the deck's own text follows the
+    corner's models, so that a .param of the deck can override the header's.
+    """
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise ModelError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    lines = source.read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        if line.lower().startswith(".include "):
+            target = line.split(None, 1)[1].strip().strip('"')
+            line = f".include {(source.parent / target).resolve()}"
+        if line.strip().lower() == ".end":
+            continue
+        body.append(line)
+    deck = work / f"{name}.sp"
+    cells = kit_cells(Path(netlist).read_text(), "\n".join(body) + "\n".join(
+        Path(line.split(None, 1)[1]).read_text() for line in body if line.lower().startswith(".include ")))
+    deck.write_text("\n".join([lines[0], f".include {header}", f".include {netlist}", *cells, *body, extra,
+                               ".end", ""]))
+    (work / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    log = work / f"{name}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or "error" in text.lower().replace("reltol", ""):
+        raise ModelError(f"{deck.name}: ngspice failed, see {log}")
+    return text
+
+
+def kit_cells(netlist, text):
+    """Subcircuits of the kit's standard cells that text uses and the cells'
+    netlist does not define, from the kit's own SPICE view."""
+    wanted = sorted({word for word in re.findall(r"\bsky130_fd_sc_hd__\w+", text)}
+                    - set(re.findall(r"^\.subckt\s+(\S+)", netlist, re.M | re.I)))
+    if not wanted:
+        return []
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not library.is_file():
+        raise ModelError(f"{library}: no such file")
+    found = []
+    for cell in wanted:
+        match = re.search(rf"^\.subckt {cell} .*?^\.ends", library.read_text(), re.M | re.S | re.I)
+        if not match:
+            raise ModelError(f"the kit has no cell {cell}")
+        found.append(match.group(0))
+    return found
+
+
+def printed(text, name):
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == name and words[1] == "=":
+            return float(words[2])
+    raise ModelError(f"no value of {name} in the log")
+
+
+# ------------------------------------------------------------------------------
+# Parameters from the records
+# ------------------------------------------------------------------------------
+def crossings(times, values, level=0.0):
+    """(instant, rising) of every crossing of level."""
+    found = []
+    for k in range(1, len(times)):
+        v0, v1 = values[k - 1] - level, values[k] - level
+        if (v0 < 0 <= v1) or (v0 > 0 >= v1):
+            if v1 != v0:
+                found.append((times[k - 1] + v0 * (times[k] - times[k - 1]) / (v0 - v1), v1 > v0))
+    return found
+
+
+def gate_timing(record, start=TIMING_START):
+    """Steering instants at the switch gates of one cell of each word.
+
+    A half steers to OUTP while P1 or P2 is on and to OUTN while N1 or N2 is
+    on, so each change of leg is a zero of max(P1, P2) - max(N1, N2). Zeros
+    that follow the word's LO source edges by the gate delay are LO edges, the
+    one other zero of each data period is the data change. Data instants are
+    given from the LO_I edge that opens their data window.
+    """
+    rows = read_columns(record, 32)
+    times = [row[0] for row in rows]
+    lines = {f"g{word}{k}": [row[2 * (8 * w + k) + 1] for row in rows]
+             for w, word in enumerate("ab") for k in range(8)}
+    result = {}
+    for word, lag in (("a", 0.0), ("b", TLO / 4)):
+        edges = {True: [], False: []}
+        data = {1: [], 2: []}
+        for half, base in ((1, 0), (2, 4)):
+            p1, n1, p2, n2 = (lines[f"g{word}{base + k}"] for k in range(4))
+            steer = [max(a, b) - max(c, d) for a, b, c, d in zip(p1, p2, n1, n2)]
+            zeros = [(t, rising) for t, rising in crossings(times, steer) if t > start + 2 * TLO]
+            if len(zeros) < 20:
+                raise RecordError(f"word {word} half {half}: {len(zeros)} steering changes in the record")
+            offsets = [((t - start - lag) % (TLO / 2), t) for t, _ in zeros]
+            centre = sorted(offset for offset, _ in offsets)[len(offsets) // 2]
+            for offset, t in offsets:
+                if abs(offset - centre) < 60e-12:
+                    source_rising = round((t - start - lag - offset) / (TLO / 2)) % 2 == 1
+                    edges[source_rising].append(offset)
+                else:
+                    data[half].append((t - start - TLO / 2) % (4 * TLO))
+        for rising in (True, False):
+            if not edges[rising]:
+                raise RecordError(f"word {word}: no steering change at a {'rising' if rising else 'falling'} LO edge")
+            result[f"{word}_gate_{'rise' if rising else 'fall'}"] = sum(edges[rising]) / len(edges[rising])
+        for half in (1, 2):
+            if len(data[half]) < 4:
+                raise RecordError(f"word {word} half {half}: {len(data[half])} data changes in the record")
+            instants = sorted(data[half])
+            result[f"{word}_gate_data{half}"] = instants[len(instants) // 2]
+    return result
+
+
+def edge_timing(times, values, start=LO_START, first=4, last=12):
+    """Delay and time constant of the array's steps at the orthogonal code.
+
+    Word A steps at LO_I's edges and word B at LO_Q's, a quarter period
+    apart, so each step is read between its own source edge and the next. The
+    time constant is that of a first-order step with the same 10-90% time.
+    """
+    result = {}
+    spans = []
+    for word, lag in (("a", 0.0), ("b", TLO / 4)):
+        for rising, phase in ((False, 0.0), (True, 0.5)):
+            delays = []
+            for period in range(first, last):
+                source = start + (period + phase) * TLO + lag
+                before = fourier._interpolate(times, values, source)
+                after = fourier._interpolate(times, values, source + TLO / 4)
+                levels = [before + share * (after - before) for share in (0.1, 0.5, 0.9)]
+                marks = []
+                for level in levels:
+                    cut_t, cut_v = fourier.window(times, values, source, source + TLO / 4)
+                    found = [t for t, _ in crossings(cut_t, cut_v, level)]
+                    if not found:
+                        raise RecordError(f"no step of word {word} after the source edge at {source:.4g} s")
+                    marks.append(found[0])
+                delays.append(marks[1] - source)
+                spans.append(marks[2] - marks[0])
+            result[f"{word}_{'rise' if rising else 'fall'}"] = sum(delays) / len(delays)
+    result["tau"] = sum(spans) / len(spans) / math.log(9)
+
+    # A first-order step crosses its middle ln 2 time constants after it starts
+    for name in ("a_rise", "a_fall", "b_rise", "b_fall"):
+        result[name] -= result["tau"] * math.log(2)
+    return result
+
+
+def leg_settling(times, values, instants, unit, tau, start=LO_START):
+    """Share and time constant of the cascode legs' slow settling.
+
+    Word B steps from -62 to 0 on the window that opens 16.5 LO periods after
+    the LO starts, the first halves at data1 and the second at data2. After
+    both steps word B carries no differential current but what its legs still
+    settle, and word A repeats every LO period, so the record less itself one
+    period later holds that residue alone. Its decay is fitted by least squares
+    over a grid of time constants.
+    """
+    window_open = start + 16.5 * TLO
+    steps = [window_open + instants["b_data1"], window_open + instants["b_data2"]]
+    fit_start = steps[1] + max(5 * tau, 0.1 * NS)
+    fit_stop = steps[1] + 2.5 * NS
+    sample_times = [fit_start + k * (fit_stop - fit_start) / 200 for k in range(201)]
+    residue = [fourier._interpolate(times, values, t) - fourier._interpolate(times, values, t + TLO)
+               for t in sample_times]
+
+    # Before its step each half's slow part follows word B's square wave, so
+    # it starts from where that wave's first-order response stands: theta
+    # after word B's last LO edge, on the side of the target since that edge.
+    half_period = TLO / 2
+
+    def slow_state(t, tau_leg):
+        since = (t - start - TLO / 4 - instants["b_rise"]) % TLO
+        high = since >= half_period
+        theta = since - half_period if high else since
+        target = -1.0 if high else 1.0
+        end = (1 - math.exp(-half_period / tau_leg)) / (1 + math.exp(-half_period / tau_leg))
+        return target * (1 - (1 + end) * math.exp(-theta / tau_leg))
+
+    full = 62 * unit
+    best = None
+    for k in range(60):
+        tau_leg = 0.01 * NS * (1.1 ** k)
+        starts = [slow_state(step, tau_leg) for step in steps]
+        basis = []
+        for t in sample_times:
+            value = 0.0
+            for step, state in zip(steps, starts):
+                value += 0.5 * state * (math.exp(-(t - step) / tau_leg) - math.exp(-(t + TLO - step) / tau_leg))
+            basis.append(full * value)
+        norm = sum(b * b for b in basis)
+        if norm <= 0:
+            continue
+        share = sum(r * b for r, b in zip(residue, basis)) / norm
+        error = sum((r - share * b) ** 2 for r, b in zip(residue, basis))
+        if best is None or error < best[0]:
+            best = (error, share, tau_leg)
+    if best is None:
+        raise RecordError("no fit of the legs' settling")
+    _, share, tau_leg = best
+    return {"leg_share": min(max(share, 0.0), 1.0), "tau_leg": tau_leg}
+
+
+def parameters(work):
+    """Runs the block decks at the corner and returns the model's parameters."""
+    decks = ROOT / "benches/model"
+    unit = printed(run_deck(decks / "unit.sp", work, "unit"), "iu")
+
+    instances = "\n".join(f"xu{k} d vb 0 0 sky130_fd_pr__nfet_01v8 W=24 L=4 ad=6.96 as=6.96 pd=48.58 ps=48.58"
+                          for k in range(UNITS_DRAWN))
+    control = "\n".join([".control", "set num_threads=1", "op",
+                         *[f"print @m.xu{k}.msky130_fd_pr__nfet_01v8[id]" for k in range(UNITS_DRAWN)], ".endc"])
+    text = run_deck(decks / "units.sp", work, "units", instances + "\n" + control)
+    drawn = [printed(text, f"@m.xu{k}.msky130_fd_pr__nfet_01v8[id]") for k in range(UNITS_DRAWN)]
+    mean = sum(drawn) / len(drawn)
+    sigma = math.sqrt(sum((d - mean) ** 2 for d in drawn) / (len(drawn) - 1)) / mean
+
+    run_deck(decks / "timing.sp", work, "timing")
+    gates = gate_timing(work / "timing.txt")
+
+    run_deck(decks / "orthogonal.sp", work, "orthogonal")
+    times, values = waveform(work / "orthogonal.txt")
+    edges = edge_timing(times, values)
+
+    # Data instants at the current follow those at the gates by the array's
+    # own delay from gate to current, taken from the LO edges of the same word
+    found = dict(unit=unit, sigma=sigma, **edges)
+    for word in "ab":
+        extra = 0.5 * (edges[f"{word}_rise"] + edges[f"{word}_fall"]
+                       - gates[f"{word}_gate_rise"] - gates[f"{word}_gate_fall"])
+        for half in (1, 2):
+            found[f"{word}_data{half}"] = gates[f"{word}_gate_data{half}"] + extra
+    found.update(leg_settling(times, values, found, unit, found["tau"]))
+    found["transistor_orthogonal"] = fourier.amplitude(times, values, FLO, LO_START + post.FUND_WINDOWS[0][0] * TLO,
+                                                       LO_START + post.FUND_WINDOWS[0][1] * TLO)
+    return found
+
+
+IDEAL = {"unit": NOMINAL_UNIT, "sigma": 0.0, "tau": 1e-15, "leg_share": 0.0, "tau_leg": 1e-12,
+         "a_rise": 0.0, "a_fall": 0.0, "b_rise": 0.0, "b_fall": 0.0,
+         "a_data1": 0.0, "a_data2": TLO / 4, "b_data1": 0.0, "b_data2": TLO / 4}
+
+
+# ------------------------------------------------------------------------------
+# Model runs
+# ------------------------------------------------------------------------------
+def build(work, values, b_gain=1.0):
+    for tool in ("iverilog", "vvp"):
+        if not shutil.which(tool):
+            raise ModelError(f"{tool} is not installed")
+    names = {"IU": values["unit"], "SIGMA": values["sigma"], "TAU": values["tau"] / NS,
+             "LEG_SHARE": values["leg_share"], "TAU_LEG": values["tau_leg"] / NS,
+             "A_RISE": values["a_rise"] / NS, "A_FALL": values["a_fall"] / NS,
+             "A_DATA1": values["a_data1"] / NS, "A_DATA2": values["a_data2"] / NS,
+             "B_RISE": values["b_rise"] / NS, "B_FALL": values["b_fall"] / NS,
+             "B_DATA1": values["b_data1"] / NS, "B_DATA2": values["b_data2"] / NS,
+             "B_GAIN": b_gain, "TLO": TLO / NS, "LO_START": LO_START / NS}
+    image = work / "ashmap_model.vvp"
+    command = ["iverilog", "-g2012", "-s", "ashmap_model", "-o", str(image)]
+    command += [f"-Pashmap_model.{name}={value:.9g}" for name, value in names.items()]
+    command += [str(ROOT / source) for source in SOURCES]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise ModelError("the model does not build:\n" + done.stderr)
+    return image
+
+
+def simulate(image, work, name, held, words, start, stop, record=0.0, step_ps=STEP_PS, seed=None):
+    """Runs the model on words (A, B), held until the first falling edge of
+    CLK_D after start, and returns its record of the differential current."""
+    word_file = work / f"{name}.words"
+    word_file.write_text("".join(f"{a} {b}\n" for a, b in [held, *words]))
+    out = work / f"{name}.txt"
+    command = ["vvp", "-n", str(image), f"+words={word_file}", f"+out={out}", f"+start_ns={start / NS:.6f}",
+               f"+stop_ns={stop / NS:.6f}", f"+record_ns={record / NS:.6f}", f"+step_ps={step_ps}"]
+    if seed is not None:
+        command += ["+mismatch", f"+seed={seed}"]
+    done = subprocess.run(command, capture_output=True, text=True, timeout=1200)
+    if done.returncode != 0 or "ashmap_model:" in done.stdout:
+        raise ModelError(f"model run {name} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    return waveform(out)
+
+
+def first_falling(index):
+    """Time of CLK_D's falling edge index, counted from the one 11/8 of a
+    period after the LO starts, less a margin, as the start of a sequence."""
+    return LO_START + (11 / 8 + 4 * index) * TLO - 0.1 * NS
+
+
+def orthogonal(image, work):
+    times, values = simulate(image, work, "fund", (62, -62), [(62, 0)], first_falling(2),
+                             LO_START + 29 * TLO, record=LO_START - 10 * NS)
+    return post.fund(times, values)
+
+
+def image_tone(image, work, name="image", seed=None, step_ps=STEP_PS):
+    open_at = LO_START + (post.FIRST_WORD + post.SETTLE) * TLO
+    period = 4 * len(post.IMAGE_WORDS) * TLO
+    record = LO_START + post.STATIC_WINDOW[0] - 5 * NS if seed is None else open_at - 1 * NS
+    times, values = simulate(image, work, name, (62, 0), post.IMAGE_WORDS, first_falling(-2),
+                             open_at + period + 0.5 * TLO, record=record, step_ps=step_ps, seed=seed)
+    if seed is None:
+        return post.image(times, values)
+    wanted, unwanted = post.sidebands(times, values, open_at)
+    return {"image_dbc": fourier.db(unwanted / wanted)}
+
+
+def two_tone_words(bins=TWO_TONE_BINS, periods=TWO_TONE_PERIODS, radius=TWO_TONE_RADIUS):
+    words = []
+    for sample in range(periods):
+        i = sum(radius * math.cos(2 * math.pi * k * sample / periods) for k in bins)
+        q = sum(radius * math.sin(2 * math.pi * k * sample / periods) for k in bins)
+        i, q = round(i), round(q)
+        if abs(i) + abs(q) > 62:
+            raise ModelError(f"two-tone sample {sample}: |I|+|Q| = {abs(i) + abs(q)} exceeds 62")
+        words.append((i + q, q - i))
+    return words
+
+
+def im3(times, values, start, bins=TWO_TONE_BINS, periods=TWO_TONE_PERIODS):
+    """Worst third-order product against the weaker tone, both at LO - f."""
+    rate = FLO / 4 / periods
+    span = 4 * periods * TLO
+    low, high = bins
+    tones = [fourier.amplitude(times, values, FLO - k * rate, start, start + span) for k in bins]
+    products = [fourier.amplitude(times, values, FLO - k * rate, start, start + span)
+                for k in (2 * low - high, 2 * high - low)]
+    return fourier.db(max(products) / min(tones))
+
+
+def two_tone(image, work):
+    words = two_tone_words()
+    open_at = LO_START + (post.FIRST_WORD + post.SETTLE) * TLO
+    span = 4 * TWO_TONE_PERIODS * TLO
+    times, values = simulate(image, work, "two_tone", (0, 0), words, first_falling(-2),
+                             open_at + span + 0.5 * TLO, record=open_at - 1 * NS)
+    return im3(times, values, open_at)
+
+
+def ideal_two_tone():
+    """IM3 of the same words on square LOs, the floor set by rounding."""
+    words = two_tone_words()
+    times, values = ideal.record(words)
+    stop = len(words) * ideal.DATA_PERIOD
+    return im3([0.0, *times, stop], [values[0], *values, values[-1]], 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Commands
+# ------------------------------------------------------------------------------
+def work_folder():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/model")
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def report(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise ModelError(f"{name} is not a number")
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ashmap.model")
+    parser.add_argument("--hold", action="store_true",
+                        help="only the data instants from the gates, and the image without mismatch")
+    args = parser.parse_args(argv)
+    work = work_folder()
+    try:
+        if args.hold:
+            run_deck(ROOT / "benches/model/timing.sp", work, "timing")
+            gates = gate_timing(work / "timing.txt")
+            values = dict(IDEAL)
+            for word in "ab":
+                for half in (1, 2):
+                    values[f"{word}_data{half}"] = gates[f"{word}_gate_data{half}"]
+                values[f"{word}_rise"], values[f"{word}_fall"] = gates[f"{word}_gate_rise"], gates[f"{word}_gate_fall"]
+            values["tau"] = 20e-12
+            image = build(work, values)
+            found = image_tone(image, work)
+            report({"image_dbc": found["image_dbc"],
+                    "data_split_ps": 1e12 * (values["a_data2"] - values["a_data1"])})
+            return 0
+
+        values = parameters(work)
+        image = build(work, values)
+        fund = orthogonal(image, work)
+        tone = image_tone(image, work)
+        worst = max(image_tone(image, work, f"draw{seed}", seed, MISMATCH_STEP_PS)["image_dbc"]
+                    for seed in range(1, DRAWS + 1))
+        figures = {
+            "fund_err_db": abs(fourier.db(fund["orthogonal_ma"] * 1e-3 / values["transistor_orthogonal"])),
+            "im3_dbc": two_tone(image, work),
+            "image_mm_dbc": worst,
+            "image_dbc": tone["image_dbc"],
+            "ratio_db": fund["ratio_db"],
+            "orthogonal_ma": fund["orthogonal_ma"],
+            "transistor_orthogonal_ma": values["transistor_orthogonal"] * 1e3,
+            "iu_ua": values["unit"] * 1e6,
+            "unit_sigma_pct": values["sigma"] * 100,
+            "tau_ps": values["tau"] * 1e12,
+            "leg_share_pct": values["leg_share"] * 100,
+            "tau_leg_ps": values["tau_leg"] * 1e12,
+            "data_split_ps": (values["a_data2"] - values["a_data1"]) * 1e12,
+        }
+        report(figures)
+    except (ModelError, RecordError, subprocess.TimeoutExpired) as error:
+        print(f"ashmap.model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
