@@ -131,6 +131,18 @@ module tb_logic_model;
     endfunction
 
     // -------------------------------------------------------------------------
+    // Array model behind the decoders
+    // -------------------------------------------------------------------------
+    // With the LO held high and one ampere a unit, each word's differential
+    // current is its signed value once its cells have taken the bits.
+    real current_a, current_b;
+
+    ashmap_word #(.WORD(0), .IU(1.0), .DATA1(0.1), .DATA2(0.2))
+        cells_a (.data_clk(clk_d), .lo(1'b1), .bits(a_bit), .sign(a_sign), .current(current_a));
+    ashmap_word #(.WORD(1), .IU(1.0), .DATA1(0.1), .DATA2(0.2))
+        cells_b (.data_clk(clk_d), .lo(1'b1), .bits(b_bit), .sign(b_sign), .current(current_b));
+
+    // -------------------------------------------------------------------------
     // Checks
     // -------------------------------------------------------------------------
     int passed = 0, failed = 0, planned = 0;
@@ -139,7 +151,7 @@ module tb_logic_model;
         if (condition) passed++;
         else begin
             failed++;
-            $display("FAIL %0t ns: %s", $time, what);
+            $display("FAIL %.3f ns: %s", $realtime, what);
         end
     endtask
 
@@ -279,6 +291,29 @@ module tb_logic_model;
         check(trim_sat === 1'b1 && trim === 5'd31, "high range's TRIM_SAT or code lost on the range change");
     endtask
 
+    // Every word value through the decoders into the array model
+    localparam int WORD_CHECKS = 2 * 127;
+
+    function automatic logic [6:0] sign_magnitude(input int value);
+        int magnitude = value < 0 ? -value : value;
+        return {value < 0 ? 1'b1 : 1'b0, 6'(magnitude)};
+    endfunction
+
+    task automatic check_words;
+        int other;
+        for (int value = -63; value <= 63; value++) begin
+            other = ((value + 63) * 29) % 127 - 63;
+            @(negedge clk_d);
+            word_a = sign_magnitude(value);
+            word_b = sign_magnitude(other);
+            @(negedge clk_d);
+            @(posedge clk_d);
+            #1;
+            check(current_a == value, $sformatf("word A %0d gives %.3f units", value, current_a));
+            check(current_b == other, $sformatf("word B %0d gives %.3f units", other, current_b));
+        end
+    endtask
+
     // Comparator strobes that came while S was held
     task automatic check_held_strobes;
         int held = cmp_at_zero.strobes_held + cmp_at_low_up.strobes_held + cmp_at_low_down.strobes_held
@@ -290,7 +325,7 @@ module tb_logic_model;
     // Sequence
     // -------------------------------------------------------------------------
     initial begin
-        planned = (SPAN_SEARCHES + ENDS_SEARCHES) * SEARCH_CHECKS + RANGE_CHECKS + HELD_CHECKS;
+        planned = (SPAN_SEARCHES + ENDS_SEARCHES) * SEARCH_CHECKS + RANGE_CHECKS + HELD_CHECKS + WORD_CHECKS;
         $display("planned %0d", planned);
 
         #1000 rst_n = 1;
@@ -300,6 +335,7 @@ module tb_logic_model;
         check_span_ends;
         check_range_change;
         check_held_strobes;
+        check_words;
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
