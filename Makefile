@@ -13,7 +13,7 @@ NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout logic test clean stimulus bench-% crossed-% design-%
+.PHONY: all netlists layout logic test clean stimulus bench-% crossed-% design-% model-records datasheet
 
 all: netlists layout logic
 
@@ -114,3 +114,18 @@ test: all
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Model records and datasheet
+# ------------------------------------------------------------------------------
+# Both read the last whole sign-off in build/signoff: the long model records
+# take the parameters of its model run at tt, and the datasheet its figures.
+# REVISION names the revision that the sign-off ran.
+MODEL_RUN ?= build/signoff/ashmapbias/spec/model/tt
+
+model-records:
+	$(PYTHON) -m ashmap.sweeps $(MODEL_RUN) build/model/records.json
+
+datasheet:
+	@test -n "$(REVISION)" || { echo "give REVISION, the revision of the sign-off run"; exit 1; }
+	$(PYTHON) -m ashmap.datasheet --sweeps build/model/records.json --revision $(REVISION)

@@ -25,7 +25,7 @@ SOURCES = ["model/ashmap_half.sv", "model/ashmap_word.sv", "model/ashmap_lo.sv",
 # ------------------------------------------------------------------------------
 # The model holds its LO until LO_START, as the decks do, so that the records
 # are measured by the functions of ashmap.post. The transistor decks start
-# their LO at 0.1 us (orthogonal) and 20 ns (timing).
+# their LO at 0.1 us (fund) and 20 ns (timing).
 LO_START = 0.1e-6
 TIMING_START = 20e-9
 NS = 1e-9
@@ -166,126 +166,129 @@ def gate_timing(record, start=TIMING_START):
     return result
 
 
-def edge_timing(times, values, start=LO_START, first=4, last=12):
-    """Delay and time constant of the array's steps at the orthogonal code.
+def word_a_edges(times, values, unit, start=LO_START, periods=(25, 26, 27)):
+    """Fit of the array's two-pole response to word A's edges, read where
+    word A alone steers current, at the diagonal code (62, 0) once settled.
 
-    Word A steps at LO_I's edges and word B at LO_Q's, a quarter period
-    apart, so each step is read between its own source edge and the next. The
-    time constant is that of a first-order step with the same 10-90% time.
+    In steady state each pole follows the LO's square wave, so a time psi
+    after an edge it stands at 1 - (1 + c) exp(-psi/tau) of its swing, with
+    c = tanh(T/(4 tau)) its level at the end of the half period. The swing is
+    the word's 62 units at the operating point's unit current. For every pair
+    of time constants the mid level and the slow share come from least
+    squares and the steps' start from their measured middles, and the pair
+    with the least error is kept.
     """
-    result = {}
-    spans = []
-    for word, lag in (("a", 0.0), ("b", TLO / 4)):
+    half_period = TLO / 2
+    swing = 62 * unit
+    step = 2e-12
+    edges = []
+    for period in periods:
         for rising, phase in ((False, 0.0), (True, 0.5)):
-            delays = []
-            for period in range(first, last):
-                source = start + (period + phase) * TLO + lag
-                before = fourier._interpolate(times, values, source)
-                after = fourier._interpolate(times, values, source + TLO / 4)
-                levels = [before + share * (after - before) for share in (0.1, 0.5, 0.9)]
-                marks = []
-                for level in levels:
-                    cut_t, cut_v = fourier.window(times, values, source, source + TLO / 4)
-                    found = [t for t, _ in crossings(cut_t, cut_v, level)]
-                    if not found:
-                        raise RecordError(f"no step of word {word} after the source edge at {source:.4g} s")
-                    marks.append(found[0])
-                delays.append(marks[1] - source)
-                spans.append(marks[2] - marks[0])
-            result[f"{word}_{'rise' if rising else 'fall'}"] = sum(delays) / len(delays)
-    result["tau"] = sum(spans) / len(spans) / math.log(9)
+            source = start + (period + phase) * TLO
+            offsets = [k * step for k in range(int(half_period / step))]
+            shape = [fourier._interpolate(times, values, source + theta) for theta in offsets]
+            level = 0.5 * (fourier._interpolate(times, values, source - 10e-12)
+                           + fourier._interpolate(times, values, source + half_period - 10e-12))
+            found = [t for t, _ in crossings(offsets, [value - level for value in shape])]
+            if not found or abs(shape[-1] - shape[0]) < 0.5 * swing:
+                raise RecordError(f"word A's edge at {source:.4g} s has no clean middle")
+            edges.append((1.0 if rising else -1.0, offsets, shape, found[0]))
 
-    # A first-order step crosses its middle ln 2 time constants after it starts
-    for name in ("a_rise", "a_fall", "b_rise", "b_fall"):
-        result[name] -= result["tau"] * math.log(2)
+    def basis(psi, tau):
+        end = math.tanh(half_period / (2 * tau))
+        return 1.0 - (1.0 + end) * math.exp(-psi / tau)
+
+    best = None
+    for k in range(20):
+        tau = 5e-12 * 1.25 ** k
+        for m in range(16):
+            tau_leg = tau * 1.3 ** (m + 1)
+            if tau_leg > half_period:
+                break
+            lead, share = 0.7 * tau, 0.0
+            for _ in range(6):
+                sums = [0.0] * 5
+                for polarity, offsets, shape, middle_at in edges:
+                    begin = middle_at - lead
+                    for theta, value in zip(offsets, shape):
+                        psi, sign = (theta - begin, polarity) if theta >= begin else (theta - begin + half_period,
+                                                                                      -polarity)
+                        fast, slow = basis(psi, tau), basis(psi, tau_leg)
+                        x, y = sign * swing * (slow - fast), value - sign * swing * fast
+                        sums = [sums[0] + 1, sums[1] + x, sums[2] + x * x, sums[3] + y, sums[4] + x * y]
+                count, sx, sxx, sy, sxy = sums
+                spread = count * sxx - sx * sx
+                share = min(max((count * sxy - sx * sy) / spread, 0.0), 1.0) if spread > 0 else 0.0
+                level = (sy - share * sx) / count
+
+                # middle of the fitted step, where it crosses the mid level
+                low, high = 0.0, half_period
+                for _ in range(50):
+                    mid = 0.5 * (low + high)
+                    if (1 - share) * basis(mid, tau) + share * basis(mid, tau_leg) < 0:
+                        low = mid
+                    else:
+                        high = mid
+                lead = 0.5 * (low + high)
+            error = 0.0
+            for polarity, offsets, shape, middle_at in edges:
+                begin = middle_at - lead
+                for theta, value in zip(offsets, shape):
+                    psi, sign = (theta - begin, polarity) if theta >= begin else (theta - begin + half_period,
+                                                                                  -polarity)
+                    fitted = level + sign * swing * ((1 - share) * basis(psi, tau) + share * basis(psi, tau_leg))
+                    error += (value - fitted) ** 2
+            if best is None or error < best[0]:
+                best = (error, tau, tau_leg, share, lead)
+
+    if best is None:
+        raise RecordError("no fit of word A's edges")
+    _, tau, tau_leg, share, lead = best
+    result = {"tau": tau, "tau_leg": tau_leg, "leg_share": share}
+    for rising in (True, False):
+        begins = [middle_at - lead for polarity, _, _, middle_at in edges if (polarity > 0) == rising]
+        result[f"a_{'rise' if rising else 'fall'}"] = sum(begins) / len(begins)
     return result
 
 
-def leg_settling(times, values, instants, unit, tau, start=LO_START):
-    """Share and time constant of the cascode legs' slow settling.
-
-    Word B steps from -62 to 0 on the window that opens 16.5 LO periods after
-    the LO starts, the first halves at data1 and the second at data2. After
-    both steps word B carries no differential current but what its legs still
-    settle, and word A repeats every LO period, so the record less itself one
-    period later holds that residue alone. Its decay is fitted by least squares
-    over a grid of time constants.
-    """
-    window_open = start + 16.5 * TLO
-    steps = [window_open + instants["b_data1"], window_open + instants["b_data2"]]
-    fit_start = steps[1] + max(5 * tau, 0.1 * NS)
-    fit_stop = steps[1] + 2.5 * NS
-    sample_times = [fit_start + k * (fit_stop - fit_start) / 200 for k in range(201)]
-    residue = [fourier._interpolate(times, values, t) - fourier._interpolate(times, values, t + TLO)
-               for t in sample_times]
-
-    # Before its step each half's slow part follows word B's square wave, so
-    # it starts from where that wave's first-order response stands: theta
-    # after word B's last LO edge, on the side of the target since that edge.
-    half_period = TLO / 2
-
-    def slow_state(t, tau_leg):
-        since = (t - start - TLO / 4 - instants["b_rise"]) % TLO
-        high = since >= half_period
-        theta = since - half_period if high else since
-        target = -1.0 if high else 1.0
-        end = (1 - math.exp(-half_period / tau_leg)) / (1 + math.exp(-half_period / tau_leg))
-        return target * (1 - (1 + end) * math.exp(-theta / tau_leg))
-
-    full = 62 * unit
-    best = None
-    for k in range(60):
-        tau_leg = 0.01 * NS * (1.1 ** k)
-        starts = [slow_state(step, tau_leg) for step in steps]
-        basis = []
-        for t in sample_times:
-            value = 0.0
-            for step, state in zip(steps, starts):
-                value += 0.5 * state * (math.exp(-(t - step) / tau_leg) - math.exp(-(t + TLO - step) / tau_leg))
-            basis.append(full * value)
-        norm = sum(b * b for b in basis)
-        if norm <= 0:
-            continue
-        share = sum(r * b for r, b in zip(residue, basis)) / norm
-        error = sum((r - share * b) ** 2 for r, b in zip(residue, basis))
-        if best is None or error < best[0]:
-            best = (error, share, tau_leg)
-    if best is None:
-        raise RecordError("no fit of the legs' settling")
-    _, share, tau_leg = best
-    return {"leg_share": min(max(share, 0.0), 1.0), "tau_leg": tau_leg}
-
-
-def parameters(work):
-    """Runs the block decks at the corner and returns the model's parameters."""
+def run_block_decks(work):
+    """Runs the block decks at the corner, leaving their logs and records."""
     decks = ROOT / "benches/model"
-    unit = printed(run_deck(decks / "unit.sp", work, "unit"), "iu")
-
+    run_deck(decks / "unit.sp", work, "unit")
     instances = "\n".join(f"xu{k} d vb 0 0 sky130_fd_pr__nfet_01v8 W=24 L=4 ad=6.96 as=6.96 pd=48.58 ps=48.58"
                           for k in range(UNITS_DRAWN))
     control = "\n".join([".control", "set num_threads=1", "op",
                          *[f"print @m.xu{k}.msky130_fd_pr__nfet_01v8[id]" for k in range(UNITS_DRAWN)], ".endc"])
-    text = run_deck(decks / "units.sp", work, "units", instances + "\n" + control)
+    run_deck(decks / "units.sp", work, "units", instances + "\n" + control)
+    run_deck(decks / "timing.sp", work, "timing")
+    run_deck(ROOT / "benches/fund.sp", work, "fund")
+
+
+def parameters(work):
+    """The model's parameters from the block decks' logs and records."""
+    unit = printed((work / "unit.log").read_text(errors="replace"), "iu")
+    text = (work / "units.log").read_text(errors="replace")
     drawn = [printed(text, f"@m.xu{k}.msky130_fd_pr__nfet_01v8[id]") for k in range(UNITS_DRAWN)]
     mean = sum(drawn) / len(drawn)
     sigma = math.sqrt(sum((d - mean) ** 2 for d in drawn) / (len(drawn) - 1)) / mean
-
-    run_deck(decks / "timing.sp", work, "timing")
     gates = gate_timing(work / "timing.txt")
 
-    run_deck(decks / "orthogonal.sp", work, "orthogonal")
-    times, values = waveform(work / "orthogonal.txt")
-    edges = edge_timing(times, values)
+    # The fund bench's record holds the orthogonal code, whose fundamental
+    # the model must match, and then the diagonal code, where word A steers
+    # alone. Word A's edges are fitted there, and word B's follow them by the
+    # LO path's own skew at the switch gates.
+    times, values = waveform(work / "fund.txt")
+    found = dict(unit=unit, sigma=sigma, **word_a_edges(times, values, unit))
+    for edge in ("rise", "fall"):
+        found[f"b_{edge}"] = found[f"a_{edge}"] + gates[f"b_gate_{edge}"] - gates[f"a_gate_{edge}"]
 
     # Data instants at the current follow those at the gates by the array's
     # own delay from gate to current, taken from the LO edges of the same word
-    found = dict(unit=unit, sigma=sigma, **edges)
     for word in "ab":
-        extra = 0.5 * (edges[f"{word}_rise"] + edges[f"{word}_fall"]
+        extra = 0.5 * (found[f"{word}_rise"] + found[f"{word}_fall"]
                        - gates[f"{word}_gate_rise"] - gates[f"{word}_gate_fall"])
         for half in (1, 2):
             found[f"{word}_data{half}"] = gates[f"{word}_gate_data{half}"] + extra
-    found.update(leg_settling(times, values, found, unit, found["tau"]))
     found["transistor_orthogonal"] = fourier.amplitude(times, values, FLO, LO_START + post.FUND_WINDOWS[0][0] * TLO,
                                                        LO_START + post.FUND_WINDOWS[0][1] * TLO)
     return found
@@ -299,7 +302,7 @@ IDEAL = {"unit": NOMINAL_UNIT, "sigma": 0.0, "tau": 1e-15, "leg_share": 0.0, "ta
 # ------------------------------------------------------------------------------
 # Model runs
 # ------------------------------------------------------------------------------
-def build(work, values, b_gain=1.0):
+def build(work, values, b_gain=1.0, lo_start=LO_START, name="ashmap_model"):
     for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):
             raise ModelError(f"{tool} is not installed")
@@ -309,8 +312,8 @@ def build(work, values, b_gain=1.0):
              "A_DATA1": values["a_data1"] / NS, "A_DATA2": values["a_data2"] / NS,
              "B_RISE": values["b_rise"] / NS, "B_FALL": values["b_fall"] / NS,
              "B_DATA1": values["b_data1"] / NS, "B_DATA2": values["b_data2"] / NS,
-             "B_GAIN": b_gain, "TLO": TLO / NS, "LO_START": LO_START / NS}
-    image = work / "ashmap_model.vvp"
+             "B_GAIN": b_gain, "TLO": TLO / NS, "LO_START": lo_start / NS}
+    image = work / f"{name}.vvp"
     command = ["iverilog", "-g2012", "-s", "ashmap_model", "-o", str(image)]
     command += [f"-Pashmap_model.{name}={value:.9g}" for name, value in names.items()]
     command += [str(ROOT / source) for source in SOURCES]
@@ -438,6 +441,7 @@ def main(argv=None):
                     "data_split_ps": 1e12 * (values["a_data2"] - values["a_data1"])})
             return 0
 
+        run_block_decks(work)
         values = parameters(work)
         image = build(work, values)
         fund = orthogonal(image, work)

@@ -505,3 +505,66 @@ bound. Each attempt below was a whole-bench run at tt with `signoff sim`.
        range, and power rose from 38.96 to 44.70 mW, all at tt. The image of
        the whole bench's LO/16 tone, which no row bounds, read -45.0 dBc
        against -49.6 dBc before.
+
+2.9 Model and logic benches
+---------------------------
+
+Each failure below was met while the model's parameters, its measurement and
+the logic's own benches were built. The model runs were made with
+`signoff sim` at tt, and the logic runs with `python3 -m ashmap.logic`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The model's image of the LO/32 tone read -34.8 dBc without mismatch,
+       against -53.7 dBc on transistors, and its fundamental at the
+       orthogonal code read 0.34 dB above the transistors'.
+     - Word B's edge delay was read from the steps of the orthogonal code's
+       staircase, between levels taken at the source edges. Each step starts
+       from a level that the other word's step, a quarter period earlier,
+       has not finished, so word B came out 13 ps later than word A. The
+       model turns 13 ps of skew between the words into 2 degrees of
+       quadrature error.
+     - Word A's response is fitted where it steers alone, after word B steps
+       to 0, with a two-pole step (switch and cascode leg) in steady state,
+       and word B's edges follow word A's by the skew of the LO path at the
+       switch gates. The model's image read -68.2 dBc and its fundamental
+       0.22 dB below the transistors'.
+   * - Word B's delay taken from the fundamental's phase, word B's phasor
+       being the orthogonal code's less word A's alone, came out 18 ps early.
+     - Word A's contribution at the orthogonal code is not the same as when
+       it steers alone, so the difference of the two phasors is not word
+       B's. The model, which adds the halves linearly, reads 0.4 ps on its
+       own record with the same method.
+     - Dropped in favour of the gate skew above.
+   * - The first fit of the two-pole step recovered a slow share of 0.14
+       from a model record made with 0.29.
+     - The fit took each step's start from its middle sampled at 2 ps, and
+       the error rises steeply with a start 6 ps off.
+     - The middle is interpolated between samples and the start is iterated
+       six times; the fit then recovers 0.33 against 0.29 on the grid of time
+       constants (tests/test_model.py).
+   * - The model's hold image without the split read -32.3 dBc, not the
+       -36.3 dBc that the plan gives for four-period words.
+     - The plan's figure is for sine LOs. On square LOs the LO's harmonics
+       fold the hold image too; ashmap.ideal gives -32.3 dBc for the same
+       words.
+     - The known-answer test compares the model with ashmap.ideal's square-LO
+       figure; the sine-LO figure stays tested in tests/test_hold_image.py.
+   * - The reset test read all 32 outputs as unknown.
+     - RST_N started low at time 0, which gives no falling edge, so the
+       flops with an asynchronous reset were never reset, and sampling also
+       fired at time 0.
+     - RST_N starts unknown and falls at 10 ns, and outputs are sampled only
+       while RST_N is high.
+   * - The logic bench's search could not reach IREF at +30 % of nominal in
+       the sweep.
+     - At +30 % the replica at code 0 lies 0.01 LSB below IREF_EXT, less than
+       the comparator's offset budget, so a negative offset rightly raises
+       TRIM_SAT.
+     - The sweep stops at +29 %, and both ends of the span are tested at
+       points set by code, a quarter LSB inside and outside.

@@ -165,49 +165,22 @@ def test_gate_timing_refuses_a_short_record(tmp_path):
 # ------------------------------------------------------------------------------
 # Edges and legs at the orthogonal code
 # ------------------------------------------------------------------------------
-def staircase(delays, tau, unit=16e-6, start=model.LO_START, stop_periods=13, step=1 * PS):
-    times, values = [], []
-    level = target = 0.0
-    t = start - 2 * TLO
-    while t < start + stop_periods * TLO:
-        total = 0.0
-        for word, lag, sign in (("a", 0.0, 1.0), ("b", TLO / 4, -1.0)):
-            rise, fall = delays[word]
-            phase = (t - start - lag) % TLO
-            high = t < start + lag + fall or phase >= TLO / 2 + rise or phase < fall
-            total += sign * 62 * unit * (1.0 if high else -1.0)
-        target = total
-        level = target + (level - target) * math.exp(-step / tau)
-        times.append(t)
-        values.append(level)
-        t += step
-    return times, values
-
-
-def test_edge_timing_recovers_delays_and_time_constant():
-    delays = {"a": (200 * PS, 220 * PS), "b": (210 * PS, 190 * PS)}
-    times, values = staircase(delays, 25 * PS)
-    found = model.edge_timing(times, values)
-    assert abs(found["tau"] - 25 * PS) < 1.5 * PS
-    for word in "ab":
-        assert abs(found[f"{word}_rise"] - delays[word][0]) < 3 * PS
-        assert abs(found[f"{word}_fall"] - delays[word][1]) < 3 * PS
-
-
-def test_edge_timing_refuses_a_flat_record():
-    times = [model.LO_START + k * 10 * PS for k in range(-100, 1500)]
-    with pytest.raises(RecordError):
-        model.edge_timing(times, [0.0] * len(times))
-
-
-def test_leg_settling_recovers_the_model_own_tail(work):
-    share, tau_leg = 0.08, 150 * PS
-    values = dict(model.IDEAL, tau=20 * PS, leg_share=share, tau_leg=tau_leg,
-                  a_rise=200 * PS, a_fall=200 * PS, b_rise=200 * PS, b_fall=200 * PS,
-                  a_data1=400 * PS, a_data2=400 * PS + TLO / 4, b_data1=400 * PS, b_data2=400 * PS + TLO / 4)
+def test_word_a_edges_recover_the_model_own_response(work):
+    values = dict(model.IDEAL, tau=40 * PS, leg_share=0.3, tau_leg=200 * PS,
+                  a_rise=300 * PS, a_fall=310 * PS, b_rise=300 * PS, b_fall=310 * PS,
+                  a_data1=450 * PS, a_data2=450 * PS + TLO / 4, b_data1=450 * PS, b_data2=450 * PS + TLO / 4)
     image = model.build(work, values)
-    times, record = model.simulate(image, work, "legs", (62, -62), [(62, 0)], model.first_falling(2),
-                                   model.LO_START + 21 * TLO, record=model.LO_START - 5e-9)
-    found = model.leg_settling(times, record, values, values["unit"], values["tau"])
-    assert abs(found["leg_share"] - share) < 0.01
-    assert abs(found["tau_leg"] / tau_leg - 1) < 0.15
+    times, record = model.simulate(image, work, "edges", (62, -62), [(62, 0)], model.first_falling(2),
+                                   model.LO_START + 29 * TLO, record=model.LO_START - 5e-9)
+    found = model.word_a_edges(times, record, values["unit"])
+    assert abs(found["tau"] / values["tau"] - 1) < 0.2
+    assert abs(found["tau_leg"] / values["tau_leg"] - 1) < 0.2
+    assert abs(found["leg_share"] - values["leg_share"]) < 0.06
+    assert abs(found["a_rise"] - values["a_rise"]) < 5 * PS
+    assert abs(found["a_fall"] - values["a_fall"]) < 5 * PS
+
+
+def test_word_a_edges_refuse_a_flat_record():
+    times = [model.LO_START + k * 10 * PS for k in range(-100, 7000)]
+    with pytest.raises(RecordError):
+        model.word_a_edges(times, [0.0] * len(times), model.NOMINAL_UNIT)

@@ -1,0 +1,267 @@
+========================================
+ashmapbias IQ-mapping transmit DAC
+========================================
+
+1. Design
+=========
+
+ashmapbias is an IQ-mapping current-steering transmit DAC for the 433.92 MHz
+transmitter of an industrial telemetry transceiver, on SKY130. Two signed
+words, A = I+Q and B = Q-I, each steer up to 63 unit currents onto a
+differential output. Word A mixes with the in-phase LO and word B with the
+quadrature LO inside every cell, so the output carries (1+j)(I - jQ) at the LO
+frequency. A word's full scale (62 units) is trimmed by a 5-bit
+successive-approximation search to 1 mA for a 50 ohm load or 4 mA for a 12 ohm
+pre-driver, against a reference current supplied on IREF_EXT.
+
+The current chain starts at a PTAT-plus-CTAT reference with its start-up
+circuit, feeds a 5-bit trim DAC and a 2-of-8 or 8-of-8 range mirror, and sets
+the unit sources and their cascodes through a wide-swing bias generator. A
+StrongARM comparator compares an 8-unit replica with IREF_EXT on node S. Each
+cell's source is split in two halves whose data change a quarter LO period
+apart, which nulls the hold image of four-period words. Each half has its own
+cascode pair, its own keep-alive current and four identical switch drivers.
+
+The figures below come from the sign-off run of revision {revision}. The array
+core (ashmap_core) is simulated from its extracted layout, with capacitance
+only, in every bench that holds it. Every other block is simulated from its
+schematic. The model figures come from the real-number SystemVerilog model,
+whose parameters are taken from block simulations at the same corner.
+
+2. Block diagram
+================
+
+The diagram shows the current chain, the array and the logic beside it.
+
+::
+
+    reference --IREF--> trim DAC --IT--> range mirror --IM--> cascode bias --VB,VCAS--> cell array --> OUTP, OUTN
+    (PTAT+CTAT)         (5 bit)          (RANGE)              generator                 word A, word B
+                           ^                                                           replica --> S
+                           | TRIM[4:0], TRIM_HALF                                          |
+    WORD_A, WORD_B --> logic: SAR trim search, decoders <--CMP_OUT-- StrongARM comparator <--+-- IREF_EXT
+    CLK_D, CLK_T        (SystemVerilog)                  --CMP_CLK-->
+    LO_I, LO_IB, LO_Q, LO_QB, CLK_D --> LO and data clock buffers --> cells (retiming flops, gates, quads)
+
+3. Pins
+=======
+
+The analog top has the pins below. The logic sits beside it and is joined to it
+through the kit's standard-cell buffers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Type
+     - Direction
+     - Range
+     - Function
+   * - VDD, VSS
+     - supply
+     -
+     - 1.62 to 1.98 V
+     - core supply and ground
+   * - VDDIO
+     - supply
+     -
+     - 3.0 to 3.6 V
+     - output supply and the cascode bias branch
+   * - OUTP, OUTN
+     - current
+     - out
+     - 2.9 V to VDDIO
+     - differential output into the balun's centre-tapped primary
+   * - LO_I, LO_IB, LO_Q, LO_QB
+     - digital
+     - in
+     - VDD CMOS, 433.92 MHz, 50 %
+     - LO phases at 0, 180, 90 and 270 degrees
+   * - CLK_D
+     - digital
+     - in
+     - VDD CMOS, LO/4
+     - data clock window, one LO period wide, edges within 150 ps of nominal
+   * - A_BIT[9:0], A_SIGN, B_BIT[9:0], B_SIGN
+     - digital
+     - in
+     - VDD CMOS
+     - decoded bits (7 thermometer, then 4, 2, 1 units) and word signs
+   * - TRIM[4:0], TRIM_HALF
+     - digital
+     - in
+     - VDD CMOS
+     - trim code and the half-LSB current that is off during a search
+   * - RANGE
+     - digital
+     - in
+     - VDD CMOS
+     - 0 selects 1 mA, 1 selects 4 mA full scale
+   * - S_HOLD, CMP_CLK
+     - digital
+     - in
+     - VDD CMOS
+     - hold of node S while the code settles, comparator strobe
+   * - CMP_OUT
+     - digital
+     - out
+     - VDD CMOS
+     - 1 when the replica carries less than IREF_EXT
+   * - IREF_EXT
+     - current
+     - in
+     - 0.4 to 1.4 V
+     - reference of 8 target units, 129.03 uA (low range) or 516.13 uA (high range)
+
+The logic takes CLK_D, CLK_T (2 MHz), RST_N, RANGE, TRIM_START, CMP_OUT and the
+sign-magnitude words WORD_A[6:0] and WORD_B[6:0], and drives the trim, strobe
+and hold pins, TRIM_DONE, TRIM_SAT and the decoded bits.
+
+4. Default conditions
+=====================
+
+Each figure is given at the three corners below. The balun is a lumped
+centre-tapped tank with a loaded Q of 20 at the LO.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - VDDIO (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 1.80
+     - 3.3
+     - 27
+     - typical
+   * - ss_cold
+     - slow
+     - 1.62
+     - 3.0
+     - -40
+     - high
+   * - ff_hot
+     - fast
+     - 1.98
+     - 3.6
+     - 125
+     - low
+
+5. Results
+==========
+
+The table gives each row of the specification and of the project at tt,
+ss_cold and ff_hot in that order. A cell that covers several runs (both
+ranges, three CLK_D offsets or mismatch samples) gives the least and greatest
+value. The column says what was simulated: the extracted core with the other
+blocks as schematics, every block as a schematic, or the model. The logic rows
+come from Icarus and from the kit's OpenROAD flow.
+
+{results}
+6. Spread before trim
+=====================
+
+The spread of the untrimmed full scale at the reset code is reported, not
+bound. It comes from the ratio bench's 30 mismatch samples at each corner.
+
+{spread_table}
+The trim bench's searches end at the codes below, starting from the full scale
+shown before the search.
+
+{codes_table}
+.. image:: datasheet_trim_code.png
+
+7. Mismatch
+===========
+
+The rows that are judged over fixed-seed mismatch samples have the statistics
+below.
+
+{mismatch_table}
+8. Power
+========
+
+Total DC power is measured in the high range at the typical corner while the
+image tone is transmitted, averaged over whole tone periods. The power bench
+splits it by supply.
+
+{power_table}
+VDDIO carries the array's unit sources (126 units and the 8-unit replica,
+always on), the keep-alive currents and the cascode bias branch. VDD carries
+the reference, the trim DAC, the bias generator's master stack, the LO and data
+clock buffers and the cell logic. The bench gives no split by block inside a
+supply.
+
+9. Start-up and stability
+=========================
+
+The reference reaches 99 % of its final current within the start-up row's
+figure after a 1 us ramp of both supplies, and the reference amplifier's loop
+keeps the phase margin of the ref_stability row (section 5). The supply bench
+shows that neither supply order, nor normal operation, puts more than 1.98 V
+across a thin-oxide device.
+
+10. Inputs outside their range
+==============================
+
+The behaviour below follows from the design and from the benches named.
+
+- A magnitude of 63 turns on every cell, the 1-unit cell included, and
+  gives 63 units. The decoder accepts it, and the logic bench checks every
+  value from -63 to 63 through the decoders into the array model.
+- Words with abs(I) + abs(Q) above 62 are outside the mapping that the bench
+  supplies. Each word is still steered exactly, so the output follows the two
+  words, up to 63 units each, without wrapping.
+- A missing IREF_EXT, or one outside the trim span, ends the search at code 0
+  or 31 with TRIM_SAT raised after one more comparison at the end code. The
+  logic bench checks both ends of the span and points a quarter LSB inside and
+  outside them.
+- Either supply may come up first. With VDDIO alone the cascodes stay off;
+  with VDD alone the array carries no current (supply bench).
+- CLK_D's edges sit in the middle of quarters of the LO period in which LO_I
+  and LO_Q are both low, which leaves them 288 ps of room by design. The clocks
+  bench moves CLK_D by 150 ps either way and shows that neither data clock
+  moves (rows clock_quarter and data_instant); larger offsets were not run.
+
+11. Model
+=========
+
+The model carries each half-cell's current with its own mismatch draw, the
+array's edge delay and its two-pole step response (switches and cascode legs),
+the LO edges of each word and the two data instants. Its parameters come from
+block runs at each corner: the unit current from an operating point of the
+current chain with the extracted core, the unit's mismatch from 64 unit
+sources with the kit's mismatch switched on, the data instants and the LO
+path's skew from the switch gate lines of one cell of each word, and the edge
+response from a transistor record of the orthogonal code. The same record
+gives the transistors' fundamental, against which model_agreement is judged.
+
+{model_table}
+{long_text}
+The long records come from `make model-records`, on the parameters of the model
+run in {sweeps_run}.
+
+.. image:: datasheet_tone.png
+
+.. image:: datasheet_two_tone.png
+
+.. image:: datasheet_fund_code.png
+
+12. Temperature
+===============
+
+The drift bench trims at 27 C and holds the code at -40 and 125 C.
+
+.. image:: datasheet_fs_temperature.png
+
+13. Layout
+==========
+
+The array core is drawn by one Magic script, is DRC-clean and LVS-matched, and
+measures 230 by 333 um.
+
+.. image:: ashmap_core_layout.png
