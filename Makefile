@@ -13,7 +13,7 @@ NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout logic test clean stimulus bench-% crossed-% design-%
+.PHONY: all netlists layout logic flow test clean stimulus bench-% crossed-% design-%
 
 all: netlists layout logic
 
@@ -81,6 +81,12 @@ logic: build/logic/ashmap_logic.vvp
 build/logic/ashmap_logic.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -s ashmap_logic_cosim -o $@ $(RTL)
+
+# ------------------------------------------------------------------------------
+# Logic through the kit's OpenROAD flow
+# ------------------------------------------------------------------------------
+flow:
+	flow/run.sh
 
 # ------------------------------------------------------------------------------
 # Benches, one at a time
