@@ -32,4 +32,4 @@ fi
 # Figures
 # ------------------------------------------------------------------------------
 cd "$root"
-exec "${PYTHON_EXE:-python3}" -m ashmap.flow "$work"
+exec python3 -m ashmap.flow "$work"

@@ -14,16 +14,16 @@
 * each word, with the rest of the array's driver and flop inputs lumped on
 * their lines. The bit is held at 1 and the sign toggles every data period,
 * so that each change shows as a shortened pulse on P1 or N1 of each half.
-* The decoder's outputs change tdec after CLK_D's falling edge, a budget for
-* the routed logic's clock-to-output time through its output buffer. dclk
-* moves CLK_D early or late.
+* The decoder's outputs change tdec after CLK_D's falling edge, the bound
+* that the flow's constraints put on the routed logic's clock-to-output time
+* through its output buffer. dclk moves CLK_D early or late.
 .param flo    = 433.92e6
 .param tlo    = {1/flo}
 .param tedge  = 50p
 .param tstart = 20n
 .param clkrun = 0
 .param dclk   = 0
-.param tdec   = 1.5n
+.param tdec   = 2.5n
 
 * ==============================================================================
 * Forces
