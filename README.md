@@ -49,6 +49,37 @@ with its switches and the range inverter. The core measures 230 by 333 um.
 
 ![Layout of ashmap_core](doc/ashmap_core_layout.png)
 
+## Model
+
+A real-number SystemVerilog model of the array (model/) runs in Icarus. Each
+half-cell carries its own units' mismatch draws, each word's cells follow its
+LO edges, each half takes its data at its own instant, and the array's pin
+current follows the steered current through a fast pole (the switches) and a
+slow one (the cascode legs). The words pass through the logic's own decoder.
+The `model` bench takes the parameters at each corner from block runs: the
+unit current from an operating point of the current chain with the extracted
+core, the unit's mismatch from 64 unit sources with the kit's mismatch on, the
+data instants and the LO path's skew from the switch gates of one cell of
+each word, and the edge response from the fund bench's record, fitted where
+word A steers alone. The same record gives the transistors' fundamental at
+the orthogonal code, which the model must match within 0.3 dB. The
+`model_hold` bench runs the model with the gates' data instants alone, which
+is the project's row that the planted fault of a second half clocked with the
+first must fail. `make model-records` writes the long records (image over 200
+draws, two-tone and tone spectra, the fundamental against code and the static
+linearity of word A) that the datasheet reports.
+
+## Logic and flow
+
+The logic (rtl/) holds the trim search and the two word decoders. Its
+self-checking bench runs the search against real-number models of the
+replica chain and the comparator in both ranges across the whole span and
+beyond both ends, changes range after a search, and passes every word value
+through the decoders into the array model; a second Icarus test counts
+unknown outputs after reset. `make flow` runs the logic through the kit's
+stock OpenROAD flow on sky130hd with slow and fast corners and a 5 % derate,
+and the `flow` bench reports its violations and worst slacks.
+
 ## Results
 
 Two whole sign-offs fill the table, each run by `bash .ci/run` on a clean
@@ -136,8 +167,9 @@ signoff/pending.
 
 ## Commands
 
-The project needs ngspice, xschem, Magic, Icarus Verilog, Python 3 with
-pytest, the SKY130 PDK under PDK_ROOT, and `signoff`, the sign-off command of this
+The project needs ngspice, xschem, Magic, Icarus Verilog, OpenROAD-flow-scripts
+under FLOW_HOME, Python 3 with pytest (and matplotlib for the datasheet's
+plots), the SKY130 PDK under PDK_ROOT, and `signoff`, the sign-off command of this
 workplace, which runs the benches at every corner and judges each figure
 against the specification. Its last line is the verdict, and only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is listed in
@@ -158,8 +190,10 @@ The whole sign-off, as CI runs it:
 Runs outside CI have their own targets: `make crossed-BENCH` runs a bench at
 the crossed corners, `make design-slice` runs the two-cell slice of the array,
 `make stimulus` remakes the committed word and bit sources of the tone
-benches, and `make doc/ashmap_core_layout.png` redraws the picture of the
-core's layout.
+benches, `make doc/ashmap_core_layout.png` redraws the picture of the
+core's layout, `make flow` runs the logic through the OpenROAD flow, and
+`make model-records` and `make datasheet REVISION=...` write the long model
+records and the datasheet from the last whole sign-off in build/signoff.
 
 ## Repository
 
@@ -172,7 +206,9 @@ The folders are listed below.
 | spice/ | top level and the co-simulated logic with its output buffers |
 | benches/ | ngspice testbenches, with shared parts in benches/common and the design slice in benches/design |
 | rtl/ | SystemVerilog logic |
-| ashmap/ | Python measurement of records, ideal sidebands and the stimulus generator |
+| ashmap/ | Python measurement of records, ideal sidebands, the stimulus generator, the model's runs and the datasheet |
+| model/ | real-number SystemVerilog model of the array, the replica chain and the comparator |
+| flow/ | OpenROAD flow script, its configuration and constraints |
 | tests/ | pytest tests, the Icarus bench of the logic with its mutants, planted faults |
 | signoff/ | sign-off configuration, locked limits, the pending list, and the crossed-corner and design configurations run by hand |
-| doc/ | design review and design failures, with the crossed-corner runs |
+| doc/ | datasheet, design review and design failures, with the crossed-corner runs |
