@@ -32,7 +32,9 @@ the run that covers it.
      - Each cell's source is split in two halves whose data change a quarter
        LO period apart. The 1-unit cell stays whole.
      - image row, both ranges; known-answer tests of the measurement code
-       (unsplit -36.3 dBc, split below -60 dBc)
+       (unsplit -36.3 dBc, split below -60 dBc) and of the model on square
+       LOs; the model_image row and its planted fault (a second half clocked
+       with the first)
    * - A constant half LSB leaves the search error one-sided, up to -3.18 %
        at ff_hot.
      - serious
@@ -268,7 +270,8 @@ gives the five cases shown, in the same form.
        delivers its bits after the first half's clock at ss.
      - serious
      - The decoder changes its bits and signs on CLK_D's falling edge.
-     - decoder_setup row of the clocks bench (bits 1.5 ns after CLK_D falls)
+     - decoder_setup row of the clocks bench (bits 2.5 ns after CLK_D
+       falls, the flow's bound); the flow's slack rows
    * - An LO held with LO_Q low never clocks the second halves, and one held
        with every phase low leaves every switch off.
      - serious
