@@ -568,3 +568,38 @@ the logic's own benches were built. The model runs were made with
        TRIM_SAT.
      - The sweep stops at +29 %, and both ends of the span are tested at
        points set by code, a quarter LSB inside and outside.
+
+2.10 Logic through the flow
+---------------------------
+
+Each failure below was met in the flow's own runs (`make flow`) while its
+constraints were set.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The decoder's outputs missed a bound of 1.5 ns after CLK_D's falling
+       edge by 0.50 ns at the slow corner, and still reached 1.90 ns with a
+       buf_6 output buffer.
+     - The clock tree and a dfrtn_1 flop alone take about 1.6 ns at
+       ss_n40C_1v60 with the 5 % derate.
+     - The outputs are bound to 2.5 ns from the falling edge, which the
+       clocks bench now assumes too (its decoder_setup row stays at 4.7 ns
+       at tt); the array's first-half flops take the bits 7.2 ns after it.
+       The routed worst is 2.22 ns at the slow corner.
+   * - The decoder's half-cycle path, from the word register on CLK_D's rise
+       to the bit register on its fall, missed setup by 0.116 ns.
+     - The decode has 2.3 ns, and an or3_1 falls in 1.02 ns at the slow
+       corner. The resizer does not restructure gates.
+     - OR cells are kept out of synthesis (DONT_USE_CELLS), which leaves
+       0.103 ns of setup slack.
+   * - The worst slack of each corner could not be read with
+       report_worst_slack.
+     - This OpenROAD prints only the largest slack there, and -corner has
+       become -scenes.
+     - The flow's final hook reports each corner with report_checks -scenes,
+       and hold is checked against the finish stage's metrics.
