@@ -163,6 +163,10 @@ def statistics_line(name, samples, unit):
             number(min(samples)), number(max(samples))]
 
 
+def spread_line(name, samples):
+    return statistics_line(name, samples, str(len(samples)))
+
+
 # ------------------------------------------------------------------------------
 # Plots
 # ------------------------------------------------------------------------------
@@ -260,18 +264,17 @@ def write(run, core_run, sweeps_path, revision, output):
         for key, name in (("ifs_low_untrimmed_ma", "low range (mA)"), ("ifs_high_untrimmed_ma", "high range (mA)")):
             samples = [figures[key][-1] for where, figures in ratio.items()
                        if where.startswith(corner + "_sample") and key in figures]
-            spread.append(statistics_line(f"{corner}, {name}", samples, ""))
-    spread_table = table(["Corner and range", "", "Mean", "Sigma", "Least", "Greatest"],
-                         [line for line in spread])
+            spread.append(spread_line(f"{corner}, {name}", samples))
+    spread_table = table(["Corner and range", "Samples", "Mean", "Sigma", "Least", "Greatest"], spread)
     codes = []
     for corner in CORNERS:
         figures = trim.get(corner, {})
-        codes.append([corner, number(figures.get("code_low", [float("nan")])[-1]),
-                      number(figures.get("code_high", [float("nan")])[-1]),
-                      number(figures.get("ifs_pre_low_ma", [float("nan")])[-1]),
-                      number(figures.get("ifs_pre_high_ma", [float("nan")])[-1])])
-    codes_table = table(["Corner", "Code, low range", "Code, high range", "Before the search, low (mA)",
-                         "Before the search, high (mA)"], codes)
+        codes.append([corner] + [f"{figures[name][-1]:.0f}" if name in figures else ""
+                                 for name in ("code_low", "code_high")]
+                     + [number(max(figures[name], key=lambda value: abs(value / target - 1))) if name in figures
+                        else "" for name, target in (("ifs_low_ma", 1.0), ("ifs_high_ma", 4.0))])
+    codes_table = table(["Corner", "Code, low range", "Code, high range", "Full scale, low (mA)",
+                         "Full scale, high (mA)"], codes)
 
     # mismatch statistics
     mismatch = []

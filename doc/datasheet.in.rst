@@ -169,8 +169,8 @@ The spread of the untrimmed full scale at the reset code is reported, not
 bound. It comes from the ratio bench's 30 mismatch samples at each corner.
 
 {spread_table}
-The trim bench's searches end at the codes below, starting from the full scale
-shown before the search.
+The trim bench's searches end at the codes below, with the full scale of each
+word after the search (the worse word).
 
 {codes_table}
 .. image:: datasheet_trim_code.png
