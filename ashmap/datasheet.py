@@ -15,6 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ff_hot")
 RESULT = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
+VDDIO_TT = 3.3
 
 
 class DatasheetError(ValueError):
@@ -288,10 +289,18 @@ def write(run, core_run, sweeps_path, revision, output):
 
     # power by supply
     power = printed(run, "power").get("tt", {})
-    if "pdc_mw" in power and "pcore_mw" in power:
+    high = trim.get("tt", {}).get("ifs_high_ma")
+    if "pdc_mw" in power and "pcore_mw" in power and high:
         total, core = power["pdc_mw"][-1], power["pcore_mw"][-1]
-        power_table = table(["Supply", "Power (mW)"], [["VDD", number(core)], ["VDDIO", number(total - core)],
-                                                       ["total", number(total)]])
+        units = sum(high) / len(high) / 62 * 126 * VDDIO_TT
+        power_table = table(["Supply and part", "Power (mW)", "Source"], [
+            ["VDD: reference, trim DAC, master stack, comparator, LO and clock buffers, cell logic", number(core),
+             "power bench"],
+            ["VDDIO: the 126 array units", number(units),
+             "trimmed unit current of the trim bench, times 126 units and 3.3 V"],
+            ["VDDIO: keep-alive currents and the cascode bias branch", number(total - core - units),
+             "the rest of VDDIO"],
+            ["total", number(total), "power bench"]])
     else:
         power_table = "The power bench printed no split by supply in this run.\n"
 

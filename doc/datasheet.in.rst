@@ -187,15 +187,10 @@ below.
 
 Total DC power is measured in the high range at the typical corner while the
 image tone is transmitted, averaged over whole tone periods. The power bench
-splits it by supply.
+splits it by supply. Inside VDDIO the array's share follows from the trimmed
+unit current, and the rest is taken by difference.
 
 {power_table}
-VDDIO carries the array's unit sources (126 units and the 8-unit replica,
-always on), the keep-alive currents and the cascode bias branch. VDD carries
-the reference, the trim DAC, the bias generator's master stack, the LO and data
-clock buffers and the cell logic. The bench gives no split by block inside a
-supply.
-
 9. Start-up and stability
 =========================
 
