@@ -14,7 +14,6 @@ from pathlib import Path
 from . import fourier, ideal, post
 from .lo import FLO, TLO
 from .records import RecordError, read_columns, waveform
-from .stimulus import tone_words
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["model/ashmap_half.sv", "model/ashmap_word.sv", "model/ashmap_lo.sv", "model/ashmap_model.sv",
@@ -50,7 +49,7 @@ class ModelError(RuntimeError):
 # Transistor runs
 # ------------------------------------------------------------------------------
 def run_deck(source, work, name, extra=""):
-    """Runs a deck of benches/model in work with the corner's header and cells.
+    """Runs a transistor deck in work with the corner's header and cells.
 
     Relative includes are made absolute, and the deck's own text follows the
     corner's models, so that a .param of the deck can override the header's.
@@ -434,6 +433,8 @@ def main(argv=None):
                 for half in (1, 2):
                     values[f"{word}_data{half}"] = gates[f"{word}_gate_data{half}"]
                 values[f"{word}_rise"], values[f"{word}_fall"] = gates[f"{word}_gate_rise"], gates[f"{word}_gate_fall"]
+            # The array's response filters both sidebands alike, so any short
+            # time constant serves the image
             values["tau"] = 20e-12
             image = build(work, values)
             found = image_tone(image, work)
