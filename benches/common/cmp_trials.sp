@@ -22,8 +22,9 @@ VDDIO  VDDIO  0  {vddio}
 VSS    VSS    0  0
 VRANGE RANGE  0  {range*vdd}
 
-* unit current, read back by the control block
-VUNIT  unit   0  {iunit}
+* unit current and mismatch switch, read back by the control block
+VUNIT  unit      0  {iunit}
+VMM    mismatch  0  {MC_MM_SWITCH}
 
 * Trim clock phases as the SAR drives them: 2 MHz, four cycles a trial. A
 * trial starts at an even microsecond with the new code and S held for two
@@ -73,40 +74,39 @@ XFF    VSS CMP_OUT VSS VSS VDD VDD ff_q  sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 * KLU for the operating points and the transient, because .noise needs SPARSE
-option klu
-save v(S) v(CMP_OUT) v(xcmp.VT) i(VSENSE) v(unit) v(VDD) v(xcmp.pa) v(xcmp.pb)
+* Every operating point here fails a plain Newton solve, so noopiter goes
+* straight to gmin stepping.
+option klu noopiter
+save v(S) v(CMP_OUT) v(xcmp.VT) i(VSENSE) v(unit) v(VDD) v(mismatch) v(xcmp.pa) v(xcmp.pb)
 
-* replica current at code 12 with S held at the nominal target
-* The operating point is solved four times, each with IREF_EXT at the last
-* replica current, until S sits at VT. The replica moves by 30 uA/V of S at
-* ff_hot in the high range, so one pass read 6 uA low and the fourth is within
-* about 1 nA. A DC sweep of IREF_EXT would cost less, but with
-* ngbehavior=hsa each of its points needs gmin stepping.
+* first guess of the replica current, with IREF_EXT at eight units
 op
-repeat 3
-  let iguess = i(VSENSE)
-  alter @iext[pwl] = [ 0 $&iguess 1u $&iguess 2u $&iguess 3u $&iguess 4u $&iguess 5u $&iguess ]
-  op
-end
 let iunit_op = v(unit)
-let icenter_op = i(VSENSE)
 let vdd_op = v(VDD)
+let mismatch_op = v(mismatch)
+let ifirst_op = i(VSENSE)
 
 * loop state lives in the const plot, which every later plot can see
 setplot const
-let iunit = op4.iunit_op
-let icenter = op4.icenter_op
-let vlevel = op4.vdd_op
+let iunit = op1.iunit_op
+let vlevel = op1.vdd_op
+let mismatch = op1.mismatch_op
+let ifirst = op1.ifirst_op
 let tstep = 1u
-let window = 0.01*iunit
-let steps = 5
+let window = 0.005*iunit
+let steps = 4
 let side = -1
 let fresh = 1
 let lo = -window
 let hi = window
 let mid = 0
 let step = 0
-let level = icenter - tstep
+let icenter = 0
+let ipass1 = 0
+let ipass2 = 0
+let ipass3 = 0
+let ratio = 0
+let level = ifirst
 let next = 0
 let bit4 = 0
 let bit3 = vlevel
@@ -115,6 +115,7 @@ let next3 = 0
 let testing = 0
 let decision = 0
 let steps_taken = 0
+let outside = 0
 let trip_low = 0
 let trip_high = 0
 let trials = 1
@@ -141,19 +142,48 @@ let err_low = 0
 let err_high = 0
 let err_max = 0
 
-* Bisection from each side in one transient, trial by trial with the SAR's
-* timing. The first trial, at code 12 and 1 uA below the replica, gives the
-* sense gain without reaching a clamp. A trial under test from below follows
-* a trial that decided 0, and one from above a trial that decided 1. The first
-* trial of each side, and any trial whose predecessor decided the other way,
-* follows a precondition trial at code 20 (from below) or 4 (from above) with
-* IREF_EXT already at the level under test, so that the code steps by 8 LSB
-* into it as in the search. The run stops after each strobe, reads CMP_OUT and
-* rewrites IREF_EXT and the code for the next trial, so the operating point is
-* solved once. The loop is capped at the most trials that two sweeps can take.
+* replica current at code 12 with S held at VT
+* The transient starts from IREF_EXT at the first guess, and the first hold
+* takes three more passes 250 ns apart, each setting IREF_EXT to the last
+* replica current. The held S moves the replica through its output
+* conductance (30 uA/V of S at ff_hot in the high range), so the error shrinks
+* by a nearly fixed ratio each pass, and a secant step from the last three
+* lands within 1 nA of where further passes converge. Operating points
+* instead would each cost a gmin stepping under ngbehavior=hsa. The secant
+* needs the first pass's large step left out, because the replica is not
+* linear over it.
 alter @iext[pwl] = [ 0 $&level 1u $&level 2u $&level 3u $&level 4u $&level 5u $&level ]
-stop when time = $&tread
+stop when time = 0.25u
 tran 10n $&tmax 0 100n
+let ipass1 = i(VSENSE)[length(time) - 1]
+alter @iext[pwl] = [ 0 $&level 0.26u $&level 0.27u $&ipass1 0.5u $&ipass1 0.75u $&ipass1 1u $&ipass1 ]
+stop when time = 0.5u
+resume
+let ipass2 = i(VSENSE)[length(time) - 1]
+alter @iext[pwl] = [ 0 $&ipass1 0.51u $&ipass1 0.52u $&ipass2 0.75u $&ipass2 0.9u $&ipass2 1u $&ipass2 ]
+stop when time = 0.75u
+resume
+let ipass3 = i(VSENSE)[length(time) - 1]
+if abs(ipass2 - ipass1) gt 1p
+  let ratio = (ipass3 - ipass2)/(ipass2 - ipass1)
+end
+let icenter = ipass2 + (ipass3 - ipass2)/(1 - ratio)
+
+* Bisection from each side in the same transient, trial by trial with the
+* SAR's timing. The first trial, at code 12 and 1 uA below the replica from
+* 230 ns before the end of its hold, gives the sense gain without reaching a
+* clamp. A trial under test from below follows a trial that decided 0, and one
+* from above a trial that decided 1. The first trial of each side, and any
+* trial whose predecessor decided the other way, follows a precondition trial
+* at code 20 (from below) or 4 (from above) with IREF_EXT already at the level
+* under test, so that the code steps by 8 LSB into it as in the search. The
+* run stops after each strobe, reads CMP_OUT and rewrites IREF_EXT and the
+* code for the next trial. The loop is capped at the most trials that two
+* sweeps can take.
+let level = icenter - tstep
+alter @iext[pwl] = [ 0 $&ipass2 0.76u $&ipass2 0.77u $&level 0.9u $&level 1u $&level 2u $&level ]
+stop when time = $&tread
+resume
 repeat 24
   if step lt 2*steps
     let decision = v(CMP_OUT)[length(time) - 1] gt vlevel/2
@@ -166,6 +196,7 @@ repeat 24
       let step = step + 1
       if step = steps
         let trip_low = (lo + hi)/2
+        let outside = (lo le -window) + (hi ge window)
         let side = 1
         let fresh = 1
         let lo = -window
@@ -203,6 +234,7 @@ repeat 24
   end
 end
 let trip_high = (lo + hi)/2
+let outside = outside + (lo le -window) + (hi ge window)
 let steps_taken = step
 
 * replica current, sense gain and range of S
@@ -220,7 +252,14 @@ let points = length(time)
 let err_low = icenter + trip_low - ihold
 let err_high = icenter + trip_high - ihold
 let err_max = (abs(err_low) + abs(err_high) + abs(abs(err_low) - abs(err_high)))/2
-print trials steps_taken err_low err_high
+print icenter trials steps_taken err_low err_high
+
+* The window of half a percent ends at the row's limit, so a trip in either
+* end cell may lie beyond it. Such a run reports twice the window and fails.
+if outside gt 0
+  echo "trip at the edge of the bisection window"
+  let err_max = 2*window
+end
 
 * noise estimate
 * Devices are silent in a transient, so the comparator's noise is estimated
@@ -231,24 +270,28 @@ alter @iext[pwl] = [ 0 $&ihold 1u $&ihold 2u $&ihold 3u $&ihold 4u $&ihold 5u $&
 alter @vt4[pwl] = [ 0 0 1u 0 2u 0 3u 0 4u 0 5u 0 ]
 alter @vt3[pwl] = [ 0 $&vlevel 1u $&vlevel 2u $&vlevel 3u $&vlevel 4u $&vlevel 5u $&vlevel ]
 delete all
+* preamplifier gain, still on KLU
+ac lin 1 100k 100k
+let gain_pre = abs(v(xcmp.pa) - v(xcmp.pb))/abs(v(S) - v(xcmp.VT))
 option sparse
 noise v(xcmp.pa, xcmp.pb) IEXT dec 20 100k 10g
 let out_pre = onoise_total
-ac lin 1 100k 100k
-let gain_pre = abs(v(xcmp.pa) - v(xcmp.pb))/abs(v(S) - v(xcmp.VT))
 let var_pre = (out_pre/gain_pre/gain_s)^2
 
 * The compared currents' own noise over the 500 ns window, with the hold open,
 * is printed apart. It comes from the chain ahead of VB, which the array shares,
-* so it moves the full scale and not the comparator's trip.
-alter @vhold[pulse] = [ 0 0 0.5u 1n 1n 999n 2u ]
-noise v(S) IEXT dec 20 100k 1g
-setplot previous
-let f = frequency
-let sinc2 = (sin(pi*f*500n)/(pi*f*500n))^2
-let density = sinc2*inoise_spectrum^2
-let total = integ(density)
-let var_sense = total[length(total) - 1]
+* so it moves the full scale and not the comparator's trip. Mismatch samples
+* skip it, because it belongs to the full-scale budget at each corner.
+if mismatch eq 0
+  alter @vhold[pulse] = [ 0 0 0.5u 1n 1n 999n 2u ]
+  noise v(S) IEXT dec 20 100k 1g
+  setplot previous
+  let f = frequency
+  let sinc2 = (sin(pi*f*500n)/(pi*f*500n))^2
+  let density = sinc2*inoise_spectrum^2
+  let total = integ(density)
+  let var_sense = total[length(total) - 1]
+end
 
 setplot const
 let err_noise = 3*sqrt(var_pre)
@@ -265,7 +308,9 @@ let gain_s_kohm = gain_s/1e3
 print gain_s_kohm
 print points
 print err_noise_pct
-print noise_current_pct
+if mismatch eq 0
+  print noise_current_pct
+end
 print irep_ua
 print s_max
 print s_min
