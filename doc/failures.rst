@@ -603,3 +603,45 @@ constraints were set.
        become -scenes.
      - The flow's final hook reports each corner with report_checks -scenes,
        and hold is checked against the finish stage's metrics.
+
+2.11 Simulation time
+--------------------
+
+The comparator benches are the largest share of the sign-off's time. Each
+attempt below was measured with `signoff sim` on the cmp bench at tt, run
+against the bench before it in pairs, with ngspice's own time per analysis.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A cmp run took about 4 minutes of ngspice time on the extracted core
+       against the plan's 35 s, 149 CPU minutes over the 36 runs of the last
+       whole sign-off.
+     - Four operating points, each with gmin stepping under ngbehavior=hsa,
+       took 27 s; 16 trials of 2 us took 132 s (4,536 timepoints, about
+       210 a trial at the clock and code edges); the .ac on SPARSE 10 s and
+       the two .noise runs 21 s.
+     - The replica is centred by three passes inside the first hold and a
+       secant step, after one operating point; the bisection window is half
+       as wide with one step fewer, on the same grid; the .ac runs on KLU;
+       the chain's own noise, which no row uses, is run at the corners only.
+       A tt run fell from 250 to 150 s, err_pct moved by at most 0.009 % of a
+       unit and irep_ua by at most 0.001 uA. A trip in either end cell of the
+       window now reports twice the window, so the row fails.
+   * - reltol of 1e-3 in the transient moved err_pct from 0.170 to 0.235 %.
+     - The Newton tolerance on the 127 uA replica is about 127 nA.
+     - Not kept.
+   * - trtol of 14 moved err_pct from 0.169 to 0.232 %.
+     - The integration error at the edges sets the trip.
+     - Not kept.
+   * - option bypass=1 made 6,484 timepoints instead of 4,536, and
+       preconditioning trials decided the wrong way.
+     - Bypassed device evaluations miss the latch's regeneration.
+     - Not kept.
+   * - .noise on KLU stopped the run.
+     - ngspice 45 refuses noise analysis with option KLU.
+     - .noise stays on SPARSE.
