@@ -640,7 +640,7 @@ against the bench before it in pairs, with ngspice's own time per analysis.
      - Not kept.
    * - option bypass=1 made 6,484 timepoints instead of 4,536, and
        preconditioning trials decided the wrong way.
-     - Bypassed device evaluations miss the latch's regeneration.
+     - Not traced further.
      - Not kept.
    * - .noise on KLU stopped the run.
      - ngspice 45 refuses noise analysis with option KLU.
