@@ -76,7 +76,7 @@ def run_deck(source, work, name, extra=""):
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    if done.returncode != 0 or "error" in text.lower().replace("reltol", ""):
+    if done.returncode != 0 or re.search(r"^\s*error\b|simulation interrupted", text, re.I | re.M):
         raise ModelError(f"{deck.name}: ngspice failed, see {log}")
     return text
 

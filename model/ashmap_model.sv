@@ -152,7 +152,7 @@ module ashmap_model #(
         while ($realtime <= stop_ns) begin
             sample = 1'b1;
             #(step_ps / 2000.0);
-            $fwrite(file, "%.6e %.9e\n", ($realtime - step_ps / 2000.0) * 1e-9, current);
+            $fwrite(file, "%.9e %.9e\n", ($realtime - step_ps / 2000.0) * 1e-9, current);
             sample = 1'b0;
             #(step_ps / 2000.0);
         end

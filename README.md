@@ -33,53 +33,6 @@ quarter-period offset does not depend on where CLK_D's edges fall.
  LO_I, LO_IB, LO_Q, LO_QB, CLK_D ─► LO buffers ─► cells (retiming flops, static gates, quads)
 ```
 
-## Layout
-
-The array core, ashmap_core, is drawn by one Magic script and is DRC-clean
-and LVS-matched. Its 120 unit sources stand in an array of 16 by 8 with a
-ring of dummies. Each cell's two halves take point-symmetric pairs of rows in
-two mirrored columns, so every half's four units and every cell's eight share
-the array's centre, and the second half of a cell is the mirror image of the
-first, wiring included. The replica takes the two centre columns. Above the
-array, each half's quad, keep-alive pair and cascode pair stand over one of
-its columns, word A in the first tier and word B in the second, and the two
-columns of each half are joined on a shielded metal4 line. The range mirror's
-nine units and two dummies are interdigitated in one row below the array,
-with its switches and the range inverter. The core measures 230 by 333 um.
-
-![Layout of ashmap_core](doc/ashmap_core_layout.png)
-
-## Model
-
-A real-number SystemVerilog model of the array (model/) runs in Icarus. Each
-half-cell carries its own units' mismatch draws, each word's cells follow its
-LO edges, each half takes its data at its own instant, and the array's pin
-current follows the steered current through a fast pole (the switches) and a
-slow one (the cascode legs). The words pass through the logic's own decoder.
-The `model` bench takes the parameters at each corner from block runs: the
-unit current from an operating point of the current chain with the extracted
-core, the unit's mismatch from 64 unit sources with the kit's mismatch on, the
-data instants and the LO path's skew from the switch gates of one cell of
-each word, and the edge response from the fund bench's record, fitted where
-word A steers alone. The same record gives the transistors' fundamental at
-the orthogonal code, which the model must match within 0.3 dB. The
-`model_hold` bench runs the model with the gates' data instants alone, which
-is the project's row that the planted fault of a second half clocked with the
-first must fail. `make model-records` writes the long records (image over 200
-draws, two-tone and tone spectra, the fundamental against code and the static
-linearity of word A) that the datasheet reports.
-
-## Logic and flow
-
-The logic (rtl/) holds the trim search and the two word decoders. Its
-self-checking bench runs the search against real-number models of the
-replica chain and the comparator in both ranges across the whole span and
-beyond both ends, changes range after a search, and passes every word value
-through the decoders into the array model; a second Icarus test counts
-unknown outputs after reset. `make flow` runs the logic through the kit's
-stock OpenROAD flow on sky130hd with slow and fast corners and a 5 % derate,
-and the `flow` bench reports its violations and worst slacks.
-
 ## Results
 
 Two whole sign-offs fill the table, each run by `bash .ci/run` on a clean
@@ -139,6 +92,53 @@ supply. The extracted core needed each leg's keep-alive raised to a quarter
 of its half to hold main_typical (doc/failures.rst, section 2.8), which
 raised the power by 5.7 mW. The image of the whole bench's LO/16 tone, which
 no row bounds, reads -45.0 dBc at tt with the extracted core.
+
+## Layout
+
+The array core, ashmap_core, is drawn by one Magic script and is DRC-clean
+and LVS-matched. Its 120 unit sources stand in an array of 16 by 8 with a
+ring of dummies. Each cell's two halves take point-symmetric pairs of rows in
+two mirrored columns, so every half's four units and every cell's eight share
+the array's centre, and the second half of a cell is the mirror image of the
+first, wiring included. The replica takes the two centre columns. Above the
+array, each half's quad, keep-alive pair and cascode pair stand over one of
+its columns, word A in the first tier and word B in the second, and the two
+columns of each half are joined on a shielded metal4 line. The range mirror's
+nine units and two dummies are interdigitated in one row below the array,
+with its switches and the range inverter. The core measures 230 by 333 um.
+
+![Layout of ashmap_core](doc/ashmap_core_layout.png)
+
+## Model
+
+A real-number SystemVerilog model of the array (model/) runs in Icarus. Each
+half-cell carries its own units' mismatch draws, each word's cells follow its
+LO edges, each half takes its data at its own instant, and the array's pin
+current follows the steered current through a fast pole (the switches) and a
+slow one (the cascode legs). The words pass through the logic's own decoder.
+The `model` bench takes the parameters at each corner from block runs: the
+unit current from an operating point of the current chain with the extracted
+core, the unit's mismatch from 64 unit sources with the kit's mismatch on, the
+data instants and the LO path's skew from the switch gates of one cell of
+each word, and the edge response from the fund bench's record, fitted where
+word A steers alone. The same record gives the transistors' fundamental at
+the orthogonal code, which the model must match within 0.3 dB. The
+`model_hold` bench runs the model with the gates' data instants alone, which
+is the project's row that the planted fault of a second half clocked with the
+first must fail. `make model-records` writes the long records (image over 200
+draws, two-tone and tone spectra, the fundamental against code and the static
+linearity of word A) that the datasheet reports.
+
+## Logic and flow
+
+The logic (rtl/) holds the trim search and the two word decoders. Its
+self-checking bench runs the search against real-number models of the
+replica chain and the comparator in both ranges across the whole span and
+beyond both ends, changes range after a search, and passes every word value
+through the decoders into the array model; a second Icarus test counts
+unknown outputs after reset. `make flow` runs the logic through the kit's
+stock OpenROAD flow on sky130hd with slow and fast corners and a 5 % derate,
+and the `flow` bench reports its violations and worst slacks.
 
 ## Simulation time
 
