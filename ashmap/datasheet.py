@@ -304,6 +304,16 @@ def write(run, core_run, sweeps_path, revision, output):
     else:
         power_table = "The power bench printed no split by supply in this run.\n"
 
+    # start-up and stability
+    startup = []
+    for name, title in (("startup", "99 % of the reference current after the ramp (us)"),
+                        ("ref_stability", "phase margin of the reference loop (deg)"),
+                        ("supply", "largest voltage on a thin-oxide device (V)")):
+        entries = values.get(name, [])
+        startup.append([title] + [cell_text([entry for entry in entries if corner_of(entry[0]) == corner], {})
+                                  for corner in CORNERS])
+    startup_table = table(["Figure", "tt", "ss_cold", "ff_hot"], startup)
+
     # model
     model_lines = []
     model_runs = printed(run, "model")
@@ -332,7 +342,7 @@ def write(run, core_run, sweeps_path, revision, output):
 
     written = plots(run, sweeps, Path(output).parent)
     text = template.format(revision=revision, results=results, spread_table=spread_table, codes_table=codes_table,
-                           mismatch_table=mismatch_table, power_table=power_table, model_table=model_table,
+                           mismatch_table=mismatch_table, power_table=power_table, startup_table=startup_table, model_table=model_table,
                            long_text=long_text, sweeps_run=sweeps["run"] if sweeps else "none")
     header = (".. Written by python3 -m ashmap.datasheet (make datasheet) from the sign-off run of revision "
               f"{revision}; edit doc/datasheet.in.rst or that module, not this file.\n\n")

@@ -194,12 +194,12 @@ unit current, and the rest is taken by difference.
 9. Start-up and stability
 =========================
 
-The reference reaches 99 % of its final current within the start-up row's
-figure after a 1 us ramp of both supplies, and the reference amplifier's loop
-keeps the phase margin of the ref_stability row (section 5). The supply bench
-shows that neither supply order, nor normal operation, puts more than 1.98 V
-across a thin-oxide device.
+Both supplies ramp from 0 in 1 us in the start-up bench. The table gives the
+time at which the reference current stays within 1 % of its final value, the
+reference amplifier loop's phase margin, and the supply bench's largest
+voltage across a thin-oxide device with VDD alone, VDDIO alone and both.
 
+{startup_table}
 10. Inputs outside their range
 ==============================
 
