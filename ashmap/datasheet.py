@@ -94,9 +94,9 @@ def number(value, unit=""):
 def limit_text(row):
     parts = []
     if "min" in row:
-        parts.append(f"at least {number(row['min'])}")
+        parts.append(f"at least {row['min']:g}")
     if "max" in row:
-        parts.append(f"at most {number(row['max'])}")
+        parts.append(f"at most {row['max']:g}")
     return ", ".join(parts)
 
 
