@@ -9,6 +9,7 @@ import math
 import re
 import statistics
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -82,13 +83,15 @@ def corner_of(where):
     return where.split()[0]
 
 
-def number(value, unit=""):
+def number(value):
+    """Four significant digits, whole numbers as they are."""
     if value is None or (isinstance(value, float) and math.isnan(value)):
         return ""
-    magnitude = abs(value)
-    digits = 4 if magnitude < 10 else (3 if magnitude < 1000 else 0)
-    text = f"{value:#.{digits}g}".rstrip(".") if magnitude < 1000 else f"{value:.0f}"
-    return text
+    if float(value).is_integer() and abs(value) < 1e6:
+        return str(int(value))
+    if abs(value) >= 1000:
+        return f"{value:.0f}"
+    return f"{value:#.4g}".rstrip(".")
 
 
 def limit_text(row):
@@ -329,14 +332,14 @@ def write(run, core_run, sweeps_path, revision, output):
     if sweeps:
         draws = sweeps["image_draws_dbc"]
         static = sweeps["static"]["draws"]
-        long_text = (f"Over {len(draws)} mismatch draws the model's image of the LO/32 tone lies between "
+        long_text = textwrap.fill(f"Over {len(draws)} mismatch draws the model's image of the LO/32 tone lies between "
                      f"{number(min(draws))} and {number(max(draws))} dBc (mean {number(statistics.mean(draws))} dBc). "
                      f"The two-tone record's worst third-order product is "
                      f"{number(two_tone_im3(sweeps))} dBc against the weaker tone; the same words on ideal "
                      f"square LOs give {number(sweeps['two_tone_ideal_im3_dbc'])} dBc, the floor set by rounding "
                      f"the words. Over {len(static)} draws of the static sweep of word A the end-point INL is at "
                      f"most {number(max(d['inl_max'] for d in static))} LSB and the DNL at most "
-                     f"{number(max(d['dnl_max'] for d in static))} LSB.\n")
+                     f"{number(max(d['dnl_max'] for d in static))} LSB.", 79) + "\n"
     else:
         long_text = "The long model records were not made for this datasheet.\n"
 

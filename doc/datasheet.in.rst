@@ -237,8 +237,8 @@ gives the transistors' fundamental, against which model_agreement is judged.
 
 {model_table}
 {long_text}
-The long records come from `make model-records`, on the parameters of the model
-run in {sweeps_run}.
+The long records come from `make model-records`, on the parameters that the
+model bench took at tt in the same sign-off.
 
 .. image:: datasheet_tone.png
 

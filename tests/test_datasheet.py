@@ -30,10 +30,10 @@ def test_results_place_each_row_by_source_and_judge_it():
     text = datasheet.results_table(ROWS, values, {"trim": "extracted", "image": "schematic"})
     lines = text.splitlines()
     fs = lines.index("   * - fs_low (mA)")
-    assert lines[fs + 3] == "     - 0.9900 / 1.040 / 1.000"
+    assert lines[fs + 3] == "     - 0.9900 / 1.040 / 1"
     assert lines[fs + 5] == "     - missed"
     image = lines.index("   * - image (dBc)")
-    assert lines[image + 2] == "     - -62.7 to -53.7"
+    assert lines[image + 2] == "     - -62.70 to -53.70"
     assert lines[image + 5] == "     - met"
     im3 = lines.index("   * - im3 (dBc)")
     assert lines[im3 + 5] == "     - not measured"

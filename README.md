@@ -35,63 +35,70 @@ quarter-period offset does not depend on where CLK_D's edges fall.
 
 ## Results
 
-Two whole sign-offs fill the table, each run by `bash .ci/run` on a clean
-clone. The schematic column comes from revision 56750a9, before the core was
-drawn and while each leg's keep-alive was an eighth of its half. The
-extracted column comes from revision b72fe49, in which ashmap_core is
-simulated from its extracted layout (capacitance only) and every other block
-from its schematic. In that run the analog configuration ended
-`SIGNOFF PASS ashmap_core` (DRC, LVS, extraction, the core's own row and the
-layout fault), and the transmit DAC's spec check passed 25 of 31 items; the
-six open items are the model's, the logic benches' and the flow's rows, which
-are not built yet and stand in signoff/pending, so its verdict was
-`SIGNOFF OPEN ashmapbias (not signed off)`. Later commits change documents
-only. Each cell gives tt, ss_cold
-and ff_hot in that order. Mismatch cells give 30 fixed-seed samples at each
-listed corner, and where a row sets both ranges or every CLK_D offset, the
-cell gives the worst, or the low range first and the high range second.
+The table comes from one whole sign-off, run by `bash .ci/run` on a clean
+clone of revision 790d583 with an empty HOME. Both configurations ended in
+`SIGNOFF PASS`: ashmap_core (DRC, LVS, extraction, the core's own row and the
+layout fault) and ashmapbias (lock, the 32 rows of its spec check and three
+planted faults). Every bench that holds ashmap_core simulates its extracted
+layout (capacitance only) with every other block from its schematic; the
+clocks, start-up and reference-loop benches hold no part of the core. Each
+cell gives tt, ss_cold and ff_hot in that order. Where a row sets both
+ranges, the cell gives the low range first and the high range second. Where
+it covers mismatch samples or CLK_D offsets, the cell gives the least and
+greatest value at each listed corner; cmp_error_mismatch is judged at tt
+only. Later commits change documents only, apart from the model record's
+time format and the way the model's driver reads an ngspice error.
 
-| Row | Limit | Schematic, 56750a9 | Extracted core, b72fe49 | Status |
+| Row | Limit | tt / ss_cold / ff_hot | Simulated | Status |
 |---|---|---|---|---|
-| fs_low (mA) | 0.97 to 1.03 | 0.998 / 0.999 / 1.002 | 0.993 / 1.006 / 1.001 | met |
-| fs_high (mA) | 3.88 to 4.12 | 3.988 / 3.979 / 4.020 | 3.976 / 4.022 / 4.015 | met |
-| drift (%) | at most 8 | 1.44 / 2.12 / 1.25 | 1.47 / 2.16 / 1.24 | met |
-| range_ratio | 3.92 to 4.08 | 3.995 / 3.986 / 4.018 | 4.003 / 4.002 / 4.020 | met |
-| range_ratio_mismatch | 3.92 to 4.08 | 3.939 to 4.056 (3 corners) | 3.928 to 4.073 (3 corners) | met |
-| cmp_error (% of unit) | at most 0.5 | 0.170 / 0.203 / 0.172 | 0.170 / 0.204 / 0.172 | met |
-| cmp_error_mismatch (% of unit) | at most 0.5 | 0.084 to 0.323 (tt) | 0.123 to 0.308 (tt) | met |
-| fund_ratio (dB) | 2.51 to 3.51 | 2.907 to 2.974 / 2.902 to 2.958 / 2.888 to 2.981 | 2.872 to 2.961 / 2.860 to 2.917 / 2.857 to 2.953 | met |
-| image (dBc) | at most -40 | -56.6, -80.5 / -57.2, -56.1 / -54.4, -58.2 | -53.7, -62.7 / -58.3, -57.8 / -56.0, -57.3 | met |
-| power (mW) | at most 58 | 38.96 | 44.70 | met |
-| main_typical (dB) | at most 0.5 | 0.394 | 0.491 | met |
-| main_corners (dB) | at most 1.0 | 0.394 / 0.242 / 0.527 | 0.491 / 0.197 / 0.674 | met |
-| startup (us) | at most 5 | 2.77 / 3.76 / 2.29 | 2.77 / 3.76 / 2.29 | met |
-| ref_stability (deg) | at least 45 | 64.8 / 60.2 / 69.2 | 64.8 / 60.2 / 69.2 | met |
-| model_agreement, im3, image_mismatch | model | | | not built |
-| logic_bench, logic_reset, flow rows | logic | | | not built (the RTL has its own Icarus bench under pytest) |
-| image_wanted (dB) | at most 1.0 | 0.31, 0.09 / 0.20, 0.06 / 0.34, 0.14 | 0.36, 0.13 / 0.22, 0.05 / 0.41, 0.18 | met |
-| whole_done, whole_sat | 1 and 0 | 1, 0 at every corner | 1, 0 at every corner | met |
-| clock_quarter (ps) | at most 5 | 0.003 / 0.013 / 0.003 | 0.003 / 0.013 / 0.003 | met |
-| data_instant_early (ps) | at least 100 | 179.7 / 275.5 / 134.3 | 179.7 / 275.5 / 134.3 | met |
-| data_instant_late (ps) | at most 476 | 193.1 / 296.0 / 153.2 | 193.1 / 296.0 / 153.2 | met |
-| decoder_setup (ps) | at least 0 | 5683 / 5705 / 5671 | 5683 / 5705 / 5671 | met |
-| span_margin (LSB) | at least 0.5 | 9.46 / 3.61 / 2.01 | 9.33 / 2.11 / 1.91 | met |
-| supply (V) | at most 1.98 | 1.80 / 1.62 / 1.98 | 1.80 / 1.62 / 1.98 | met |
-| cmp_high (% of unit) | at most 0.5 | 0.104 / 0.150 / 0.105 | 0.104 / 0.150 / 0.099 | met |
-| s_max (V) | at most 1.4 | 1.354 / 1.200 / 1.342 | 1.365 / 1.211 / 1.326 | met |
-| core_range_ratio | 3.92 to 4.08 | | 4.005 / 4.000 / 4.014 | met |
+| fs_low (mA) | at least 0.97, at most 1.03 | 0.9930 to 0.9935 / 1.006 to 1.006 / 1.000 to 1.001 | extracted core | met |
+| fs_high (mA) | at least 3.88, at most 4.12 | 3.975 to 3.977 / 4.019 to 4.022 / 4.013 to 4.015 | extracted core | met |
+| drift (%) | at most 8 | 1.471 / 2.159 / 1.243 | extracted core | met |
+| range_ratio | at least 3.92, at most 4.08 | 4.003 / 4.002 / 4.020 | extracted core | met |
+| range_ratio_mismatch | at least 3.92, at most 4.08 | 3.949 to 4.053 / 3.928 to 4.073 / 3.978 to 4.056 | extracted core | met |
+| cmp_error (% of unit) | at most 0.5 | 0.1690 / 0.2035 / 0.1723 | extracted core | met |
+| cmp_error_mismatch (% of unit) | at most 0.5 | 0.1220 to 0.1833 | extracted core | met |
+| fund_ratio (dB) | at least 2.51, at most 3.51 | 2.872, 2.961 / 2.860, 2.917 / 2.857, 2.953 | extracted core | met |
+| image (dBc) | at most -40 | -53.71, -62.70 / -58.28, -57.80 / -56.00, -57.32 | extracted core | met |
+| power (mW) | at most 58 | 44.70 | extracted core | met |
+| main_typical (dB) | at most 0.5 | 0.4908 | extracted core | met |
+| main_corners (dB) | at most 1 | 0.4908 / 0.1968 / 0.6737 | extracted core | met |
+| startup (us) | at most 5 | 2.773 / 3.759 / 2.293 | schematic | met |
+| ref_stability (deg) | at least 45 | 64.83 / 60.22 / 69.23 | schematic | met |
+| model_agreement (dB) | at most 0.3 | 0.01854 / 0.01541 / 0.03753 | model | met |
+| im3 (dBc) | at most -50 | -57.10 / -57.06 / -57.11 | model | met (stretch) |
+| image_mismatch (dBc) | at most -45 | -55.87 / -54.92 / -56.87 | model | met (stretch) |
+| logic_bench | at most 0 | 0 | Icarus | met |
+| logic_reset | at most 0 | 0 | Icarus | met |
+| flow_violations | at most 0 | 0 | routed logic | met |
+| flow_setup_slack (ns) | at least 0 | 0.1032 | routed logic | met |
+| flow_hold_slack (ns) | at least 0 | 0.09740 | routed logic | met |
+| image_wanted (dB) | at most 1 | 0.3587, 0.1331 / 0.2185, 0.05338 / 0.4137, 0.1770 | extracted core | met |
+| whole_done | at least 1 | 1 / 1 / 1 | extracted core | met |
+| whole_sat | at most 0 | 0 / 0 / 0 | extracted core | met |
+| clock_quarter (ps) | at most 5 | 0.0008043 to 0.003444 / 0.001091 to 0.01313 / 0.0004685 to 0.002406 | schematic | met |
+| data_instant_early (ps) | at least 100 | 179.6 to 179.7 / 275.5 to 275.5 / 134.2 to 134.2 | schematic | met |
+| data_instant_late (ps) | at most 476 | 192.8 to 193.1 / 295.7 to 295.9 / 153.1 to 153.2 | schematic | met |
+| decoder_setup (ps) | at least 0 | 4683 to 4983 / 4706 to 5005 / 4671 to 4971 | schematic | met |
+| span_margin (LSB) | at least 0.5 | 9.325 to 15.11 / 2.107 to 12.30 / 1.906 to 6.930 | extracted core | met |
+| supply (V) | at most 1.98 | 1.800 / 1.620 / 1.980 | extracted core | met |
+| cmp_high (% of unit) | at most 0.5 | 0.1034 / 0.1498 / 0.1080 | extracted core | met |
+| s_max (V) | at most 1.4 | 1.365 / 1.211 / 1.326 | extracted core | met |
+| model_image (dBc) | at most -40 | -67.98 / -71.15 / -66.62 | model | met |
+| core_range_ratio | at least 3.92, at most 4.08 | 4.005 / 4.000 / 4.014 | extracted core alone | met |
 
-The rows from image_wanted down to s_max are the project's own, judged like
-the locked rows, and core_range_ratio is the drawn core's own row, judged in
-its analog configuration on the core alone with its cascode bias generator.
-The clocks, startup, refloop and supply figures do not depend on the core's
-wiring, so their two columns agree. The supply figure is
-given to the millivolt, the solver's tolerance, and at ff_hot it equals the
-1.98 V rating, because every device that sits across VDD sees the whole
-supply. The extracted core needed each leg's keep-alive raised to a quarter
-of its half to hold main_typical (doc/failures.rst, section 2.8), which
-raised the power by 5.7 mW. The image of the whole bench's LO/16 tone, which
-no row bounds, reads -45.0 dBc at tt with the extracted core.
+The rows from image_wanted down are the project's own, judged like the locked
+rows, and core_range_ratio is the drawn core's own row, judged in its analog
+configuration on the core alone with its cascode bias generator. im3 and
+image_mismatch are stretch rows, printed and not gating. The supply figure
+is given to the millivolt, the solver's tolerance, and at ff_hot it equals
+the 1.98 V rating, because every device that sits across VDD sees the whole
+supply. In the same run the cmp_high bench printed S reaching 1.416 V at tt
+and 1.512 V at ff_hot in the high range during its trials, above the 1.4 V
+compliance of IREF_EXT; the s_max row bounds S during the trim bench's
+searches only, where it stays at or below 1.365 V. The datasheet (doc/datasheet.rst) gives every figure with its
+source, the spread before trim, the mismatch statistics, the power split and
+the model's long records.
 
 ## Layout
 
@@ -142,28 +149,31 @@ and the `flow` bench reports its violations and worst slacks.
 
 ## Simulation time
 
-The table gives each bench's runs in the extracted-core sign-off, eight at a
-time on eight cores, with each run's elapsed time taken as its CPU time,
-beside the plan's budget. Elapsed time on a loaded machine overstates the CPU
-time somewhat; the whole `.ci/run` took 57 minutes and 420 CPU minutes
-of user time. The sum is over the plan's 200 CPU minutes, so ci_time stands in
-signoff/pending.
+The table gives each bench's runs in the sign-off of revision 790d583, eight
+at a time on eight cores, with each run's elapsed time taken as its CPU time,
+beside the plan's budget. Elapsed time on a fully loaded machine overstates
+the CPU time; the whole `.ci/run` took 69 minutes and 482 CPU minutes of user
+time. The sum is over the plan's 200 CPU minutes, and the slowest run, an
+image run, took 21.0 minutes of elapsed time against the plan's 20, so
+ci_time stands in signoff/pending.
 
 | Bench | Runs | Slowest run (min) | All runs (min) | Plan (min) |
 |---|---|---|---|---|
-| cmp, cmp_high | 33 and 3 | 5.5 | 148.5 | 21 |
-| image | 6 | 16.1 | 91.1 | 57 |
-| fund | 6 | 10.0 | 57.3 | 24 |
-| whole | 3 | 16.0 | 44.9 | 30 |
-| ratio | 93 | 0.5 | 28.7 | 12 |
-| power | 1 | 15.2 | 15.2 | 7 |
-| clocks | 9 | 1.5 | 12.4 | 3 (with startup, refloop and supply) |
-| trim, drift | 3 each | 4.0 | 15.2 | 12 |
-| supply | 3 | 2.4 | 7.0 | |
+| cmp, cmp_high | 33 and 3 | 4.6 | 126.4 | 21 |
+| image | 6 | 21.0 | 112.8 | 57 |
+| fund | 6 | 12.8 | 74.2 | 24 |
+| whole | 3 | 19.2 | 53.0 | 30 |
+| ratio | 93 | 0.7 | 38.6 | 12 |
+| model, model_hold | 3 and 3 | 12.1 | 38.8 | 9 |
+| power | 1 | 18.1 | 18.1 | 7 |
+| trim, drift | 3 each | 4.8 | 19.0 | 12 |
+| clocks | 9 | 1.8 | 13.1 | 3 (with startup, refloop and supply) |
+| supply | 3 | 2.9 | 8.0 | |
+| flow, logic | 1 each | 6.2 | 6.6 | 8 |
 | startup, refloop | 6 | 0.2 | 0.7 | |
-| drawn core: DRC, LVS, extraction, core bench, layout fault | 1 configuration | | about 2 (57 s elapsed) | 6 |
-| planted fault, builds, tests | | | about 2 | 11 |
-| total | | | 425 | 200 (with 17 for the model and logic) |
+| planted faults of the transmit DAC | 3 | | 2.3 (138 s elapsed) | 11 (with builds and tests) |
+| drawn core: DRC, LVS, extraction, core bench, layout fault | 1 configuration | | about 2.5 | 6 |
+| total | | | 514 | 200 |
 
 ## Commands
 
