@@ -25,7 +25,7 @@ module ashmap_cmp_model #(
     always @(posedge cmp_clk)
         if (s_hold !== 1'b0) begin
             strobes_held++;
-            $display("HELD %0t ns: comparator strobed while S_HOLD is %b", $time, s_hold);
+            $display("HELD %.3f ns: comparator strobed while S_HOLD is %b", $realtime, s_hold);
             cmp_out <= 1'bx;
         end else if (i_ext != i_ext || i_replica != i_replica)
             cmp_out <= 1'bx;
