@@ -112,14 +112,9 @@ def printed(text, name):
 # Parameters from the records
 # ------------------------------------------------------------------------------
 def crossings(times, values, level=0.0):
-    """(instant, rising) of every crossing of level."""
-    found = []
-    for k in range(1, len(times)):
-        v0, v1 = values[k - 1] - level, values[k] - level
-        if (v0 < 0 <= v1) or (v0 > 0 >= v1):
-            if v1 != v0:
-                found.append((times[k - 1] + v0 * (times[k] - times[k - 1]) / (v0 - v1), v1 > v0))
-    return found
+    """(instant, rising) of every crossing of level, in time order."""
+    return sorted([(t, True) for t in post.crossings(times, values, level, True)]
+                  + [(t, False) for t in post.crossings(times, values, level, False)])
 
 
 def gate_timing(record, start=TIMING_START):
@@ -324,7 +319,9 @@ def build(work, values, b_gain=1.0, lo_start=LO_START, name="ashmap_model"):
 
 def simulate(image, work, name, held, words, start, stop, record=0.0, step_ps=STEP_PS, seed=None):
     """Runs the model on words (A, B), held until the first falling edge of
-    CLK_D after start, and returns its record of the differential current."""
+    CLK_D after start, and returns its record of the differential current.
+    The record is NAME.txt in work, so model names must not be those of the
+    transistor decks' records beside them."""
     word_file = work / f"{name}.words"
     word_file.write_text("".join(f"{a} {b}\n" for a, b in [held, *words]))
     out = work / f"{name}.txt"
@@ -345,12 +342,12 @@ def first_falling(index):
 
 
 def orthogonal(image, work):
-    times, values = simulate(image, work, "fund", (62, -62), [(62, 0)], first_falling(2),
+    times, values = simulate(image, work, "model_fund", (62, -62), [(62, 0)], first_falling(2),
                              LO_START + 29 * TLO, record=LO_START - 10 * NS)
     return post.fund(times, values)
 
 
-def image_tone(image, work, name="image", seed=None, step_ps=STEP_PS):
+def image_tone(image, work, name="model_image", seed=None, step_ps=STEP_PS):
     open_at = LO_START + (post.FIRST_WORD + post.SETTLE) * TLO
     period = 4 * len(post.IMAGE_WORDS) * TLO
     record = LO_START + post.STATIC_WINDOW[0] - 5 * NS if seed is None else open_at - 1 * NS
@@ -389,7 +386,7 @@ def two_tone(image, work):
     words = two_tone_words()
     open_at = LO_START + (post.FIRST_WORD + post.SETTLE) * TLO
     span = 4 * TWO_TONE_PERIODS * TLO
-    times, values = simulate(image, work, "two_tone", (0, 0), words, first_falling(-2),
+    times, values = simulate(image, work, "model_two_tone", (0, 0), words, first_falling(-2),
                              open_at + span + 0.5 * TLO, record=open_at - 1 * NS)
     return im3(times, values, open_at)
 
@@ -447,7 +444,7 @@ def main(argv=None):
         image = build(work, values)
         fund = orthogonal(image, work)
         tone = image_tone(image, work)
-        worst = max(image_tone(image, work, f"draw{seed}", seed, MISMATCH_STEP_PS)["image_dbc"]
+        worst = max(image_tone(image, work, f"model_draw{seed}", seed, MISMATCH_STEP_PS)["image_dbc"]
                     for seed in range(1, DRAWS + 1))
         figures = {
             "fund_err_db": abs(fourier.db(fund["orthogonal_ma"] * 1e-3 / values["transistor_orthogonal"])),

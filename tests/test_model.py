@@ -184,3 +184,14 @@ def test_word_a_edges_refuse_a_flat_record():
     times = [model.LO_START + k * 10 * PS for k in range(-100, 7000)]
     with pytest.raises(RecordError):
         model.word_a_edges(times, [0.0] * len(times), model.NOMINAL_UNIT)
+
+
+def test_model_records_leave_the_transistor_records_alone(work, tmp_path):
+    image = built(work)
+    for name in ("fund.txt", "timing.txt"):
+        (tmp_path / name).write_text("transistor record\n")
+    model.orthogonal(image, tmp_path)
+    model.image_tone(image, tmp_path)
+    model.two_tone(image, tmp_path)
+    for name in ("fund.txt", "timing.txt"):
+        assert (tmp_path / name).read_text() == "transistor record\n"
