@@ -555,6 +555,16 @@ the logic's own benches were built. The model runs were made with
        words.
      - The known-answer test compares the model with ashmap.ideal's square-LO
        figure; the sine-LO figure stays tested in tests/test_hold_image.py.
+   * - The long model records, taken from the model bench's folder of the
+       sign-off, were made with a slow share of 0.501 where the bench itself
+       had fitted 0.520.
+     - The model's own record of the fund stimulus was written as fund.txt in
+       the bench's folder, over the transistors' record of the same name,
+       after the bench had read it. The sweep read the folder again and
+       fitted the model's own record.
+     - The model's records are named model_*, a test checks that they leave
+       the transistor records alone, and the long records were made again
+       from a model run at tt with that fix.
    * - The reset test read all 32 outputs as unknown.
      - RST_N started low at time 0, which gives no falling edge, so the
        flops with an asynchronous reset were never reset, and sampling also
