@@ -243,7 +243,7 @@ def plots(run, sweeps, folder):
 # ------------------------------------------------------------------------------
 # Document
 # ------------------------------------------------------------------------------
-def write(run, core_run, sweeps_path, revision, output):
+def write(run, core_run, sweeps_path, revision, output, records_run="the same sign-off at tt"):
     rows = rows_of(ROOT / "signoff/ashmapbias.limits.toml", ROOT / "signoff/ashmapbias.toml")
     core_rows = rows_of(ROOT / "signoff/ashmap_core.limits.toml")
     values = values_of(Path(run) / "spec/values.csv")
@@ -346,7 +346,7 @@ def write(run, core_run, sweeps_path, revision, output):
     written = plots(run, sweeps, Path(output).parent)
     text = template.format(revision=revision, results=results, spread_table=spread_table, codes_table=codes_table,
                            mismatch_table=mismatch_table, power_table=power_table, startup_table=startup_table, model_table=model_table,
-                           long_text=long_text, sweeps_run=sweeps["run"] if sweeps else "none")
+                           long_text=long_text, records_run=records_run)
     header = (".. Written by python3 -m ashmap.datasheet (make datasheet) from the sign-off run of revision "
               f"{revision}; edit doc/datasheet.in.rst or that module, not this file.\n\n")
     Path(output).write_text(header + text)
@@ -369,9 +369,11 @@ def main(argv=None):
     parser.add_argument("--sweeps", type=Path)
     parser.add_argument("--revision", required=True)
     parser.add_argument("--output", type=Path, default=ROOT / "doc/datasheet.rst")
+    parser.add_argument("--records-run", default="the same sign-off at tt",
+                        help="words naming the model run whose parameters the long records took")
     args = parser.parse_args(argv)
     try:
-        write(args.run, args.core_run, args.sweeps, args.revision, args.output)
+        write(args.run, args.core_run, args.sweeps, args.revision, args.output, args.records_run)
     except (DatasheetError, OSError, KeyError) as error:
         print(f"ashmap.datasheet: {error}", file=sys.stderr)
         return 1

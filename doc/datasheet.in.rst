@@ -238,7 +238,7 @@ gives the transistors' fundamental, against which model_agreement is judged.
 {model_table}
 {long_text}
 The long records come from `make model-records`, on the parameters that the
-model bench took at tt in the same sign-off.
+model bench took in {records_run}.
 
 .. image:: datasheet_tone.png
 

@@ -668,15 +668,15 @@ gives the transistors' fundamental, against which model_agreement is judged.
      - 1.956
      - -66.74
 
-Over 200 mismatch draws the model's image of the LO/32 tone lies between -73.54
-and -52.07 dBc (mean -64.96 dBc). The two-tone record's worst third-order
-product is -57.09 dBc against the weaker tone; the same words on ideal square
+Over 200 mismatch draws the model's image of the LO/32 tone lies between -73.66
+and -52.08 dBc (mean -65.00 dBc). The two-tone record's worst third-order
+product is -57.10 dBc against the weaker tone; the same words on ideal square
 LOs give -57.17 dBc, the floor set by rounding the words. Over 10 draws of the
 static sweep of word A the end-point INL is at most 0.03903 LSB and the DNL at
 most 0.04282 LSB.
 
 The long records come from `make model-records`, on the parameters that the
-model bench took at tt in the same sign-off.
+model bench took in a run of that bench alone at tt after the sign-off, on revision dc33f19, which printed the sign-off's figures at tt.
 
 .. image:: datasheet_tone.png
 
