@@ -46,8 +46,9 @@ cell gives tt, ss_cold and ff_hot in that order. Where a row sets both
 ranges, the cell gives the low range first and the high range second. Where
 it covers mismatch samples or CLK_D offsets, the cell gives the least and
 greatest value at each listed corner; cmp_error_mismatch is judged at tt
-only. Later commits change documents only, apart from the model record's
-time format and the way the model's driver reads an ngspice error.
+only. Later commits change documents and the model's driver (its record
+names and time format, and how it reads an ngspice error); a model run at tt
+on them printed the same figures.
 
 | Row | Limit | tt / ss_cold / ff_hot | Simulated | Status |
 |---|---|---|---|---|
@@ -130,9 +131,9 @@ data instants and the LO path's skew from the switch gates of one cell of
 each word, and the edge response from the fund bench's record, fitted where
 word A steers alone. The same record gives the transistors' fundamental at
 the orthogonal code, which the model must match within 0.3 dB. The
-`model_hold` bench runs the model with the gates' data instants alone, which
-is the project's row that the planted fault of a second half clocked with the
-first must fail. `make model-records` writes the long records (image over 200
+`model_hold` bench runs the model with the gates' data instants alone; its
+image is the project's row model_image, which the planted fault of a second
+half clocked with the first fails. `make model-records` writes the long records (image over 200
 draws, two-tone and tone spectra, the fundamental against code and the static
 linearity of word A) that the datasheet reports.
 
