@@ -597,9 +597,10 @@ The behaviour below follows from the design and from the benches named.
 - A magnitude of 63 turns on every cell, the 1-unit cell included, and
   gives 63 units. The decoder accepts it, and the logic bench checks every
   value from -63 to 63 through the decoders into the array model.
-- Words with abs(I) + abs(Q) above 62 are outside the mapping that the bench
-  supplies. Each word is still steered exactly, so the output follows the two
-  words, up to 63 units each, without wrapping.
+- The IP takes the mapped words A and B, not I and Q. With abs(I) + abs(Q)
+  above 62 a word's magnitude may reach 63, which is still steered exactly,
+  so the output rises above the 62-unit full scale on that word. A magnitude
+  above 63 cannot be written in the words' 7-bit sign-magnitude format.
 - A missing IREF_EXT, or one outside the trim span, ends the search at code 0
   or 31 with TRIM_SAT raised after one more comparison at the end code. The
   logic bench checks both ends of the span and points a quarter LSB inside and
