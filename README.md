@@ -46,9 +46,10 @@ cell gives tt, ss_cold and ff_hot in that order. Where a row sets both
 ranges, the cell gives the low range first and the high range second. Where
 it covers mismatch samples or CLK_D offsets, the cell gives the least and
 greatest value at each listed corner; cmp_error_mismatch is judged at tt
-only. Later commits change documents and the model's driver (its record
-names and time format, and how it reads an ngspice error); a model run at tt
-on them printed the same figures.
+only. Later commits changed documents and the model's driver (its record
+names and time format, and how it reads an ngspice error). A second whole
+sign-off on revision 58a6501, the last to change anything but documents,
+ended the same way and printed every figure of the table unchanged.
 
 | Row | Limit | tt / ss_cold / ff_hot | Simulated | Status |
 |---|---|---|---|---|
@@ -154,8 +155,10 @@ The table gives each bench's runs in the sign-off of revision 790d583, eight
 at a time on eight cores, with each run's elapsed time taken as its CPU time,
 beside the plan's budget. Elapsed time on a fully loaded machine overstates
 the CPU time; the whole `.ci/run` took 69 minutes and 482 CPU minutes of user
-time. The sum is over the plan's 200 CPU minutes, and the slowest run, an
-image run, took 21.0 minutes of elapsed time against the plan's 20, so
+time. The second sign-off, on revision 58a6501, took 64 minutes, 467 CPU
+minutes of user time and 465 minutes by its runs' elapsed times, with its
+slowest run, an image run, at 17.6 minutes. Both are over the plan's 200 CPU
+minutes, and the first run's slowest run was over the plan's 20 minutes, so
 ci_time stands in signoff/pending.
 
 | Bench | Runs | Slowest run (min) | All runs (min) | Plan (min) |
