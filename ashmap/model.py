@@ -347,12 +347,21 @@ def orthogonal(image, work):
     return post.fund(times, values)
 
 
-def image_tone(image, work, name="model_image", seed=None, step_ps=STEP_PS):
+def tone_record(image, work, name, held, words, record=None, step_ps=STEP_PS, seed=None):
+    """Runs a repeating word sequence that reaches the cells half an LO
+    period after the LO starts, through one whole sequence from 16 LO periods
+    later. Returns the record, the window's start and its span; the record
+    starts 1 ns ahead of the window unless record is given."""
     open_at = LO_START + (post.FIRST_WORD + post.SETTLE) * TLO
-    period = 4 * len(post.IMAGE_WORDS) * TLO
-    record = LO_START + post.STATIC_WINDOW[0] - 5 * NS if seed is None else open_at - 1 * NS
-    times, values = simulate(image, work, name, (62, 0), post.IMAGE_WORDS, first_falling(-2),
-                             open_at + period + 0.5 * TLO, record=record, step_ps=step_ps, seed=seed)
+    span = 4 * len(words) * TLO
+    times, values = simulate(image, work, name, held, words, first_falling(-2), open_at + span + 0.5 * TLO,
+                             record=open_at - 1 * NS if record is None else record, step_ps=step_ps, seed=seed)
+    return times, values, open_at, span
+
+
+def image_tone(image, work, name="model_image", seed=None, step_ps=STEP_PS):
+    record = LO_START + post.STATIC_WINDOW[0] - 5 * NS if seed is None else None
+    times, values, open_at, _ = tone_record(image, work, name, (62, 0), post.IMAGE_WORDS, record, step_ps, seed)
     if seed is None:
         return post.image(times, values)
     wanted, unwanted = post.sidebands(times, values, open_at)
@@ -383,11 +392,7 @@ def im3(times, values, start, bins=TWO_TONE_BINS, periods=TWO_TONE_PERIODS):
 
 
 def two_tone(image, work):
-    words = two_tone_words()
-    open_at = LO_START + (post.FIRST_WORD + post.SETTLE) * TLO
-    span = 4 * TWO_TONE_PERIODS * TLO
-    times, values = simulate(image, work, "model_two_tone", (0, 0), words, first_falling(-2),
-                             open_at + span + 0.5 * TLO, record=open_at - 1 * NS)
+    times, values, open_at, _ = tone_record(image, work, "model_two_tone", (0, 0), two_tone_words())
     return im3(times, values, open_at)
 
 

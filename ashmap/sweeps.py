@@ -4,18 +4,17 @@
 
 import argparse
 import json
-import math
 import sys
 from pathlib import Path
 
-from . import fourier, ideal, model, post
+from . import fourier, model, post
 from .lo import FLO, TLO
+from .model import NS
 from .records import RecordError
 
 DRAWS = 200
 CODE_STEP = 2
 CODE_PERIODS = 8
-NS = 1e-9
 
 
 def spectrum(times, values, start, span, bins, rate):
@@ -25,21 +24,16 @@ def spectrum(times, values, start, span, bins, rate):
 
 def tone_spectrum(image, work, name="tone", seed=None):
     """Sidebands of the LO/32 tone at LO + k fm, k = -15 to 15."""
-    open_at = model.LO_START + (post.FIRST_WORD + post.SETTLE) * TLO
-    span = 4 * len(post.IMAGE_WORDS) * TLO
-    times, values = model.simulate(image, work, name, (62, 0), post.IMAGE_WORDS, model.first_falling(-2),
-                                   open_at + span + 0.5 * TLO, record=open_at - 1 * NS,
-                                   step_ps=model.MISMATCH_STEP_PS if seed else model.STEP_PS, seed=seed)
+    times, values, open_at, span = model.tone_record(
+        image, work, name, (62, 0), post.IMAGE_WORDS,
+        step_ps=model.MISMATCH_STEP_PS if seed else model.STEP_PS, seed=seed)
     return spectrum(times, values, open_at, span, range(-15, 16), FLO / (4 * len(post.IMAGE_WORDS)))
 
 
 def two_tone_spectrum(image, work):
     """Products of the two-tone record at LO + k rate, k = -24 to 24."""
     words = model.two_tone_words()
-    open_at = model.LO_START + (post.FIRST_WORD + post.SETTLE) * TLO
-    span = 4 * len(words) * TLO
-    times, values = model.simulate(image, work, "two_tone_long", (0, 0), words, model.first_falling(-2),
-                                   open_at + span + 0.5 * TLO, record=open_at - 1 * NS)
+    times, values, open_at, span = model.tone_record(image, work, "two_tone_long", (0, 0), words)
     return spectrum(times, values, open_at, span, range(-24, 25), FLO / (4 * len(words)))
 
 

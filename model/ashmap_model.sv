@@ -103,7 +103,11 @@ module ashmap_model #(
             $display("ashmap_model: cannot open %s", path);
             $finish(1);
         end
-        while ($fscanf(file, "%d %d\n", first, second) == 2 && count < MOST) begin
+        while ($fscanf(file, "%d %d\n", first, second) == 2) begin
+            if (count == MOST) begin
+                $display("ashmap_model: %s holds more than %0d pairs", path, MOST);
+                $finish(1);
+            end
             pairs[count][0] = first;
             pairs[count][1] = second;
             count++;
@@ -130,8 +134,8 @@ module ashmap_model #(
     // -------------------------------------------------------------------------
     // Record
     // -------------------------------------------------------------------------
-    // The halves evaluate on the rising edge of sample, and the sum is written
-    // half a step later with the time of that edge.
+    // The array's response is evaluated on the rising edge of sample and
+    // written half a step later with the time of that edge.
     real step_ps = 2.0, record_ns = 0.0, stop_ns = 0.0;
 
     initial begin
