@@ -294,3 +294,75 @@ gives the five cases shown, in the same form.
      - serious for landing
      - The budget is rebuilt run by run from devices, window and step.
      - the README's table of CPU minutes from the last whole run
+
+1.5 Cases from the review of the drawn core, the model and the logic
+--------------------------------------------------------------------
+
+The landed design, with every row met on the extracted core, was reviewed
+once more from a whole sign-off in a clean clone, the RF records read again,
+held-out words on the fund and image benches, and the netlists, benches and
+model. The table gives the seven cases shown. Those marked open are carried
+by the work that follows and stay open until their covering test stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The model's edge response was fitted on the fund bench's own record
+       and then compared with it, so a record with a 10 % (0.92 dB) swing
+       error fitted within 0.037 dB.
+     - serious
+     - Open. The unit current and each word's edge response come from block
+       decks at the trimmed code, with the swing from the block's static
+       current, and agreement is judged in both ranges.
+     - model_agreement in both ranges; a known-answer test of a 10 % swing
+       error
+   * - The model's image of the LO/32 tone read -68.9 dBc against the image
+       bench's -53.7 dBc at tt, and its two-tone IM3 equalled the rounding
+       floor of ideal LOs.
+     - serious for the model's rows
+     - Open. The mechanisms that set the transistors' image are carried in
+       the model with block parameters, and a recorded comparison holds the
+       image within 3 dB and the wanted sideband within 0.1 dB.
+     - a make target that runs both at tt in both ranges
+   * - After the search's 8-LSB step onto a code near balance in the high
+       range, S reached 1.416 V at tt and 1.512 V at ff_hot, above the
+       1.4 V compliance of IREF_EXT, and no row saw it.
+     - serious
+     - S is held within 0.4 V of the trip level and at or below 1.4 V, the
+       comparator benches feed IREF_EXT through a device-level source whose
+       compliance ends at 1.4 V, and S's peak is printed on every bench
+       that searches.
+     - s_max rows of the trim, cmp and cmp_high benches; s_trip rows
+   * - fund, image and power ran at the reset code, so the array carried 17 %
+       less current at ss_cold and 17 % more at ff_hot than after trim.
+     - moderate
+     - Each RF deck finds its corner's code by operating points with the
+       SAR's rule before its transient, prints it and runs at it.
+     - fund, image and power rows, each with its trim_code
+   * - main_typical passed with 0.009 dB to spare, because the RF path loses
+       about 0.43 dB against the static full scale, so a trim landing 0.8 %
+       low fails it.
+     - moderate
+     - Open. The RF loss is reduced by design to within 0.25 dB of the static
+       full scale for any tone.
+     - image_wanted at 0.25 dB; main_typical and main_corners
+   * - The range ratio's 30 samples at ss_cold have a sigma of 1.00 %, so the
+       limit lies 1.93 sigma from the mean.
+     - serious for yield
+     - Open. The range mirror is sized for a sigma of at most 0.6 % and drawn
+       again with its common centroid.
+     - a row of the ratio at 3 sigma beside range_ratio_mismatch
+   * - The sign-off took about 405 CPU minutes and held 21.4 GB while eight
+       RF runs shared the machine, and four more simulations beside it got
+       eleven runs stopped by the kernel.
+     - serious for landing
+     - CI lets no more runs share the machine than its memory holds with
+       2 GB to spare, and held starts, windows and tolerances were cut where
+       A/B runs showed no figure moving beyond its tolerance.
+     - the README's table of CPU minutes and peak memory; ci_time in the
+       pending list while the sign-off exceeds 200 CPU minutes
