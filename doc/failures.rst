@@ -481,23 +481,28 @@ bound. Each attempt below was a whole-bench run at tt with `signoff sim`.
      - Cause
      - Fix
    * - main_typical read 0.673 dB against its 0.5 dB bound (0.394 dB on the
-       schematic), and the image bench's wanted sideband rose from 0.31 dB to
-       0.53 dB over the static full scale in the low range. The wanted
-       sideband came out above the ideal in both.
+       schematic), and the image bench's wanted sideband moved from 0.31 dB to
+       0.53 dB away from what its static full scale gives in the low range.
+       The wanted sideband lies below the ideal in both (after the fix below,
+       at tt, 1.076 mA against 1.139 mA in the whole bench and 1.152 mA
+       against 1.201 mA in the image bench).
      - The extracted leg nodes add wiring capacitance to each half's common
-       source h (about 85 fF) and to each cascode's source (11.5 fF), so more
-       charge moves at every LO edge. Image runs on copies of the extracted
-       netlist with the wiring capacitors of h removed, or of the cascode
-       sources removed, read 0.33 dB and 0.32 dB; without only the coupling
-       between them, 0.46 dB; without those of OUTP and OUTN, 0.54 dB.
+       source h (about 85 fF) and to each cascode's source (11.5 fF). Each
+       output edge is then a fast step of about 60 % followed by a slow tail
+       of about 0.6 ns in the low range, while the cascode source slews on
+       the half's current, and the tail lowers the fundamental. Image runs
+       on copies of the extracted netlist with the wiring capacitors of h
+       removed, or of the cascode sources removed, read 0.33 dB and 0.32 dB;
+       without only the coupling between them, 0.46 dB; without those of
+       OUTP and OUTN, 0.54 dB.
      - First attempt: the quad was mirrored about the tile's centre, so that
        h couples equally into both legs (1.83 and 1.82 fF), and the second
        word's track was moved to the tile's centre line. main_typical read
        0.660 dB and the image bench's wanted sideband 0.52 dB.
    * - main_typical at 0.660 dB after the first attempt.
      - The off leg's cascode source still swings between the keep-alive
-       level and the full half current, and its extracted capacitance turns
-       each swing into charge at the output.
+       level and the full half current, and must slew through its extracted
+       capacitance at each edge before the leg carries its full current.
      - Second attempt: each leg's keep-alive source was raised from an
        eighth to a quarter of its half (L from 4 to 2 um, W unchanged, in the
        core and the binary cells). main_typical read 0.491 dB, the image
