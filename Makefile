@@ -134,4 +134,6 @@ model-records:
 
 datasheet:
 	@test -n "$(REVISION)" || { echo "give REVISION, the revision of the sign-off run"; exit 1; }
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null \
+	    || { echo "the datasheet's plots need matplotlib: $(PYTHON) -m pip install matplotlib"; exit 1; }
 	$(PYTHON) -m ashmap.datasheet --sweeps build/model/records.json --revision $(REVISION)

@@ -187,7 +187,12 @@ plots), the SKY130 PDK under PDK_ROOT, and `signoff`, the sign-off command of th
 workplace, which runs the benches at every corner and judges each figure
 against the specification. Its last line is the verdict, and only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is listed in
-signoff/pending.
+signoff/pending. The Python packages are installed with
+
+    python3 -m pip install pytest matplotlib
+
+CI installs pytest alone, because the datasheet is written outside CI, and
+`make datasheet` stops with a message where matplotlib is missing.
 
 The whole-circuit bench at the typical corner:
 
