@@ -7,6 +7,7 @@
 .include common/rig.sp
 .include common/lo.sp
 .include common/bits.sp
+.include common/trim_search.sp
 .include common/tone_bits.sp
 
 * ==============================================================================
