@@ -34,8 +34,10 @@ xbuf_bs d_bs 0 0 vdd vdd bs sky130_fd_sc_hd__buf_2
 * Trim and comparator pins
 * ------------------------------------------------------------------------------
 * Reset code 12 without the half LSB, as the logic leaves them before a
-* search, with S held at its trip level by the comparator's own hold. The
-* bench's reference current matches the replica, so S sees no net current.
+* search, with S held at its trip level by the comparator's own hold. A deck
+* that includes trim_search.sp searches from there and runs at the code
+* found, with the half LSB, where the replica matches the bench's reference
+* current within that half LSB.
 vtrim4  trim4_s  0 0
 vtrim3  trim3_s  0 {vdd}
 vtrim2  trim2_s  0 {vdd}
