@@ -246,16 +246,18 @@ def word_a_edges(times, values, unit, start=LO_START, periods=(25, 26, 27)):
 
 
 def run_block_decks(work):
-    """Runs the block decks at the corner, leaving their logs and records."""
+    """Runs the block decks at the corner, leaving their logs and records.
+    The fund bench searches its trim code first, and the unit current is
+    read at that code with the half LSB, as the fund bench runs."""
     decks = ROOT / "benches/model"
-    run_deck(decks / "unit.sp", work, "unit")
+    code = printed(run_deck(ROOT / "benches/fund.sp", work, "fund"), "trim_code")
+    run_deck(decks / "unit.sp", work, "unit", f".param code = {code:.0f}\n.param half = 1")
     instances = "\n".join(f"xu{k} d vb 0 0 sky130_fd_pr__nfet_01v8 W=24 L=4 ad=6.96 as=6.96 pd=48.58 ps=48.58"
                           for k in range(UNITS_DRAWN))
     control = "\n".join([".control", "set num_threads=1", "op",
                          *[f"print @m.xu{k}.msky130_fd_pr__nfet_01v8[id]" for k in range(UNITS_DRAWN)], ".endc"])
     run_deck(decks / "units.sp", work, "units", instances + "\n" + control)
     run_deck(decks / "timing.sp", work, "timing")
-    run_deck(ROOT / "benches/fund.sp", work, "fund")
 
 
 def parameters(work):

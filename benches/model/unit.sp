@@ -1,4 +1,4 @@
-* unit.sp  Unit current of the array at the reset code
+* unit.sp  Unit current of the array at a given trim code
 
 * ==============================================================================
 * Include
@@ -6,7 +6,7 @@
 .param range = 0
 .include ../common/static.sp
 
-* The RF benches run at the reset code without the half LSB
+* The model gives the code and the half LSB that the fund bench searched
 .param half = 0
 
 * ==============================================================================
