@@ -16,6 +16,7 @@ set numdgt=12
 save clk1 clk2 sign ga0 ga1 ga4 ga5 gb2 gb3 gb4 gb5 lo_a lob_a
 tran 5p 85n 0 10p
 wrdata clocks.txt v(clk1) v(clk2) v(sign) v(ga0) v(ga1) v(ga4) v(ga5) v(gb2) v(gb3) v(gb4) v(gb5) v(lo_a) v(lob_a)
+rusage all
 .endc
 
 .end

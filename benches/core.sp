@@ -66,6 +66,7 @@ let word_high_ma = high * 1000
 echo "range_ratio = $&range_ratio"
 echo "word_low_ma = $&word_low_ma"
 echo "word_high_ma = $&word_high_ma"
+rusage all
 .endc
 
 .end

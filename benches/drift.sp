@@ -83,6 +83,7 @@ echo "fs_cold_ma = $&fs_cold"
 echo "fs_room_ma = $&fs_room"
 echo "fs_hot_ma = $&fs_hot"
 echo "drift_pct = $&drift"
+rusage all
 .endc
 
 .end

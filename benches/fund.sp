@@ -22,6 +22,7 @@ save vsense_p#branch vsense_n#branch
 tran 50p 166n 0 10n
 let idiff = i(vsense_n) - i(vsense_p)
 wrdata fund.txt idiff
+rusage all
 .endc
 
 .end

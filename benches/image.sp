@@ -32,6 +32,7 @@ save vsense_p#branch vsense_n#branch
 tran 50p 212.5n 0 10n
 let idiff = i(vsense_n) - i(vsense_p)
 wrdata image.txt idiff
+rusage all
 .endc
 
 .end

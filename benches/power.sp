@@ -34,6 +34,7 @@ let pdc_mw = pdc * 1000
 let pcore_mw = pcore * 1000
 echo "pdc_mw = $&pdc_mw"
 echo "pcore_mw = $&pcore_mw"
+rusage all
 .endc
 
 .end

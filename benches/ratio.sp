@@ -56,6 +56,7 @@ echo "ideal_code_low = $&ideal_low"
 echo "ideal_code_high = $&ideal_high"
 echo "span_margin_lsb = $&span_margin"
 echo "ref_offset_mv = $&offset_mv"
+rusage all
 .endc
 
 .end

@@ -76,6 +76,7 @@ else
 end
 
 print pm_deg gm_db ugf_mhz gain_dc
+rusage all
 .endc
 
 .end

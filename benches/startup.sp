@@ -84,6 +84,7 @@ let iref_err_pct = 100 * vecmax(abs(finals - finals[0])) / finals[0]
 let tap_plus_mv = 1e3 * (taps[1] - taps[0])
 let tap_minus_mv = 1e3 * (taps[2] - taps[0])
 print t99_us iref_ua iref_err_pct tap_plus_mv tap_minus_mv
+rusage all
 .endc
 
 .end

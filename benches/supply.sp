@@ -101,6 +101,7 @@ foreach sel 0 1
   destroy all
 end
 echo "supply_runs = 6"
+rusage all
 .endc
 
 .end

@@ -154,6 +154,7 @@ echo "done_low = $&done_low"
 echo "done_high = $&done_high"
 echo "s_max_v = $&s_max"
 echo "s_min_v = $&s_min"
+rusage all
 .endc
 
 .end

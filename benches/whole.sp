@@ -63,6 +63,7 @@ echo "done_before_lo = $&done_before_lo"
 echo "sat = $&sat"
 let idiff = i(vsense_n) - i(vsense_p)
 wrdata whole.txt idiff
+rusage all
 .endc
 
 .end

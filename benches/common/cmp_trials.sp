@@ -315,4 +315,5 @@ print irep_ua
 print s_max
 print s_min
 print err_pct
+rusage all
 .endc

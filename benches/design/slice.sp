@@ -95,6 +95,7 @@ tran 20p 420n 0 10n
 let idiff = i(vsense_n) - i(vsense_p)
 wrdata slice.txt idiff
 wrdata slice_edges.txt v(lo_a) v(lob_a) v(clk1) v(clk2) v(ga0) v(ga3)
+rusage all
 .endc
 
 .end

@@ -17,6 +17,7 @@ set num_threads=1
 op
 let iu = abs(i(vsense_p) - i(vsense_n))/62
 print iu
+rusage all
 .endc
 
 .end
