@@ -22,9 +22,9 @@ SOURCES = ["model/ashmap_half.sv", "model/ashmap_word.sv", "model/ashmap_lo.sv",
 # ------------------------------------------------------------------------------
 # Timing of the model's runs
 # ------------------------------------------------------------------------------
-# The model holds its LO until LO_START, as the decks do, so that the records
-# are measured by the functions of ashmap.post. The transistor decks start
-# their LO at 0.1 us (fund) and 20 ns (timing).
+# The model holds its LO until LO_START, as the image deck does, so that the
+# records are measured by the functions of ashmap.post. The transistor decks
+# start their LO at 30 ns (fund) and 20 ns (timing).
 LO_START = 0.1e-6
 TIMING_START = 20e-9
 NS = 1e-9
@@ -272,7 +272,8 @@ def parameters(work):
     # alone. Word A's edges are fitted there, and word B's follow them by the
     # LO path's own skew at the switch gates.
     times, values = waveform(work / "fund.txt")
-    found = dict(unit=unit, sigma=sigma, **word_a_edges(times, values, unit))
+    start = post.LO_START["fund"]
+    found = dict(unit=unit, sigma=sigma, **word_a_edges(times, values, unit, start))
     for edge in ("rise", "fall"):
         found[f"b_{edge}"] = found[f"a_{edge}"] + gates[f"b_gate_{edge}"] - gates[f"a_gate_{edge}"]
 
@@ -283,8 +284,8 @@ def parameters(work):
                        - gates[f"{word}_gate_rise"] - gates[f"{word}_gate_fall"])
         for half in (1, 2):
             found[f"{word}_data{half}"] = gates[f"{word}_gate_data{half}"] + extra
-    found["transistor_orthogonal"] = fourier.amplitude(times, values, FLO, LO_START + post.FUND_WINDOWS[0][0] * TLO,
-                                                       LO_START + post.FUND_WINDOWS[0][1] * TLO)
+    found["transistor_orthogonal"] = fourier.amplitude(times, values, FLO, start + post.FUND_WINDOWS[0][0] * TLO,
+                                                       start + post.FUND_WINDOWS[0][1] * TLO)
     return found
 
 
@@ -344,7 +345,7 @@ def first_falling(index):
 def orthogonal(image, work):
     times, values = simulate(image, work, "model_fund", (62, -62), [(62, 0)], first_falling(2),
                              LO_START + 29 * TLO, record=LO_START - 10 * NS)
-    return post.fund(times, values)
+    return post.fund(times, values, LO_START)
 
 
 def tone_record(image, work, name, held, words, record=None, step_ps=STEP_PS, seed=None):

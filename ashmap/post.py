@@ -21,7 +21,7 @@ from .stimulus import tone_words
 # first data clock after the LO starts, half an LO period later, and the tone
 # windows open 16 LO periods after that. The image bench's static full scale
 # of word A is read while the LO is held.
-LO_START = {"fund": 0.1e-6, "image": 0.1e-6, "whole": 18e-6, "slice": 0.3e-6}
+LO_START = {"fund": 30e-9, "image": 0.1e-6, "whole": 18e-6, "slice": 0.3e-6}
 FUND_WINDOWS = ((8, 12), (24.5, 28.5))
 FIRST_WORD = 0.5
 SETTLE = 16
@@ -42,8 +42,8 @@ def tone_of(words):
     return FLO / (4 * len(words)), 4 * len(words) * TLO
 
 
-def fund(times, values):
-    start = LO_START["fund"]
+def fund(times, values, start=None):
+    start = LO_START["fund"] if start is None else start
     orthogonal = fourier.amplitude(times, values, FLO, start + FUND_WINDOWS[0][0] * TLO, start + FUND_WINDOWS[0][1] * TLO)
     diagonal = fourier.amplitude(times, values, FLO, start + FUND_WINDOWS[1][0] * TLO, start + FUND_WINDOWS[1][1] * TLO)
     return {"ratio_db": fourier.db(orthogonal / diagonal),

@@ -19,7 +19,7 @@ set num_threads=1
 set numdgt=12
 option klu
 save vsense_p#branch vsense_n#branch
-tran 50p 166n 0 10n
+tran 50p 96n 0 10n
 let idiff = i(vsense_n) - i(vsense_p)
 wrdata fund.txt idiff
 rusage all

@@ -60,7 +60,7 @@ def test_fund_ratio_of_a_known_record(tmp_path):
     record = tmp_path / "fund.txt"
     step = post.LO_START["fund"] + post.FUND_WINDOWS[0][1] * post.TLO
     write_record(record, lambda t: (2.0 if t < step else 1.0) * math.sin(2 * math.pi * post.FLO * t),
-                 post.LO_START["fund"] + post.FUND_WINDOWS[1][1] * post.TLO, count=20000)
+                 post.LO_START["fund"] + post.FUND_WINDOWS[1][1] * post.TLO, count=20000, start=post.LO_START["fund"])
     assert post.fund(*waveform(record))["ratio_db"] == pytest.approx(20 * math.log10(2.0), abs=0.01)
 
 

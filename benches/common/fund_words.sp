@@ -6,12 +6,12 @@
 * Parameters
 * ------------------------------------------------------------------------------
 * Words (I+Q, Q-I) of (62,-62), the orthogonal code (62,0), from the start;
-* the LO starts at 0.1 us. Word B steps to 0, the diagonal code (31,31), on
+* the LO starts at 30 ns. Word B steps to 0, the diagonal code (31,31), on
 * CLK_D's fourth falling edge, and reaches the array 16.5 LO periods after the
 * LO starts. The Fourier windows, 8 to 12 and 24.5 to 28.5 LO periods after
 * the LO starts, are those of ashmap.post.
 .param range  = 0
-.param tstart = 0.1u
+.param tstart = 30n
 .param tword  = {tstart+(11/8+12)*tlo+100p}
 
 * ------------------------------------------------------------------------------
