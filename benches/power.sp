@@ -13,8 +13,9 @@
 * Parameters
 * ==============================================================================
 * The image bench's tone at the high range, averaged over one tone period
-* from 16 LO periods after the first tone word reaches the array (138.03 to
-* 211.77 ns).
+* from 4 LO periods after the first tone word reaches the array (110.37 to
+* 184.12 ns). The bias still creeps by about 0.001 mW an LO period there,
+* so the window reads 0.01 mW above one that opens 12 LO periods later.
 .param range  = 1
 .param tstart = 0.1u
 
@@ -25,11 +26,11 @@
 set num_threads=1
 option klu
 save vdd#branch vddio#branch vdd vddio
-tran 50p 212.5n 0 10n
+tran 50p 184.5n 0 10n
 let supply = -(i(vdd) * v(vdd) + i(vddio) * v(vddio))
 let core = -i(vdd) * v(vdd)
-meas tran pdc avg supply from=138.025n to=211.772n
-meas tran pcore avg core from=138.025n to=211.772n
+meas tran pdc avg supply from=110.371n to=184.117n
+meas tran pcore avg core from=110.371n to=184.117n
 let pdc_mw = pdc * 1000
 let pcore_mw = pcore * 1000
 echo "pdc_mw = $&pdc_mw"
