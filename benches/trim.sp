@@ -85,7 +85,7 @@ xlogic vdd 0 clk_d clk_t rst_n range trim_start cmp_out
 .control
 set num_threads=1
 option klu
-save vsense_p#branch vsense_n#branch iref_ext trim4 trim3 trim2 trim1 trim0 trim_sat trim_done vdd
+save vsense_p#branch vsense_n#branch iref_ext trim4 trim3 trim2 trim1 trim0 trim_sat trim_done vdd s_hold xcmp.vt
 tran 10n 32.6u 0 10n
 let idiff = i(vsense_n) - i(vsense_p)
 let isum = -(i(vsense_n) + i(vsense_p))
@@ -140,6 +140,26 @@ let s_min = s_low_min
 if s_high_min lt s_low_min
   let s_min = s_high_min
 end
+
+* distance of S from the trip level
+* VT is read 0.45 us after the last release of each search, once the hold
+* current that drags it has died away.
+meas tran rel_low find when v(s_hold)=0.9 fall=last from=5u to=18u
+meas tran rel_high find when v(s_hold)=0.9 fall=last from=19u to=32u
+let t_vt_low = rel_low + 0.45u
+let t_vt_high = rel_high + 0.45u
+meas tran vt_low find v(xcmp.vt) at=$&t_vt_low
+meas tran vt_high find v(xcmp.vt) at=$&t_vt_high
+let s_trip = s_low - vt_low
+if vt_low - s_low_min gt s_trip
+  let s_trip = vt_low - s_low_min
+end
+if s_high - vt_high gt s_trip
+  let s_trip = s_high - vt_high
+end
+if vt_high - s_high_min gt s_trip
+  let s_trip = vt_high - s_high_min
+end
 let code_low = floor((16*c4l + 8*c3l + 4*c2l + 2*c1l + c0l) / vsup + 0.5)
 let code_high = floor((16*c4h + 8*c3h + 4*c2h + 2*c1h + c0h) / vsup + 0.5)
 let sat_low = floor(satl / vsup + 0.5)
@@ -154,6 +174,7 @@ echo "done_low = $&done_low"
 echo "done_high = $&done_high"
 echo "s_max_v = $&s_max"
 echo "s_min_v = $&s_min"
+echo "s_trip_v = $&s_trip"
 .endc
 
 .end

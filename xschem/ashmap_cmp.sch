@@ -7,9 +7,10 @@ E {}
 T {ashmap_cmp.sch  Sense node, hold, clamp and StrongARM comparator} -300 -600 0 0 0.4 0.4 {}
 T {S sums the bench reference current and the replica. It is held at the trip level VT (VDD/2) while the code settles,
 then integrates the difference on its own and the pad's capacitance until the strobe. The preamplifier compares S with
-the same VT node that holds it, so the hold level adds no offset. The clamps switch on near VT +0.2 V and VT -0.23 V,
-from taps of their own string, so that they also bound S while a large hold current drags VT.
-Their output devices sit beside S with their gates driven beyond S when idle, so that nothing leaks into S.} -300 -540 0 0 0.25 0.25 {}
+the same VT node that holds it, so the hold level adds no offset. Each clamp is a differential pair that compares S
+with a tap of its own string and, past a dead zone of a third of its tail, mirrors the difference onto an output device
+beside S. S drives only gates in the pairs and the idle output devices are off, so the clamps draw no current from S
+near VT. They switch on 0.15 V above and below VT.} -300 -540 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -350 0 0 {name=p lab=VDD}
 C {iopin.sym} -300 -320 0 0 {name=p lab=VSS}
 C {iopin.sym} -300 -290 0 0 {name=p lab=S}
@@ -103,107 +104,10 @@ C {lab_pin.sym} 1180 0 0 0 {name=p lab=nbg}
 C {lab_pin.sym} 1220 30 0 1 {name=p lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=p lab=VSS}
 T {preamplifier tail, 20 uA} 1140 60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=NH
-W=0.5
-L=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 -30 0 1 {name=p lab=ghi}
-C {lab_pin.sym} 1480 0 0 0 {name=p lab=nbg}
-C {lab_pin.sym} 1520 30 0 1 {name=p lab=VSS}
-C {lab_pin.sym} 1520 0 0 1 {name=p lab=VSS}
-T {0.25 uA: a low reference density keeps the
-upper detector's leak at VT near 1 nA} 1440 60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=NO
-W=0.5
-L=16
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1820 -30 0 1 {name=p lab=xhi}
-C {lab_pin.sym} 1780 0 0 0 {name=p lab=nbg}
-C {lab_pin.sym} 1820 30 0 1 {name=p lab=VSS}
-C {lab_pin.sym} 1820 0 0 1 {name=p lab=VSS}
-T {0.12 uA dead zone, holds xhi at VSS
-so that NK does not mirror the detector's leak} 1740 60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=NZ
-W=0.5
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2120 -30 0 1 {name=p lab=zlo}
-C {lab_pin.sym} 2080 0 0 0 {name=p lab=nbg}
-C {lab_pin.sym} 2120 30 0 1 {name=p lab=VSS}
-C {lab_pin.sym} 2120 0 0 1 {name=p lab=VSS}
-T {0.5 uA, takes PN's hot leak so zlo stays at VSS} 2040 60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=PL
-W=0.5
-L=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2420 -30 0 1 {name=p lab=VDD}
-C {lab_pin.sym} 2420 30 0 1 {name=p lab=glo}
-C {lab_pin.sym} 2380 0 0 0 {name=p lab=pbg}
-C {lab_pin.sym} 2420 0 0 1 {name=p lab=VDD}
-T {0.25 uA into NR} 2340 60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 0 0 0 {name=PO
-W=0.5
-L=16
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2720 -30 0 1 {name=p lab=VDD}
-C {lab_pin.sym} 2720 30 0 1 {name=p lab=ylo}
-C {lab_pin.sym} 2680 0 0 0 {name=p lab=pbg}
-C {lab_pin.sym} 2720 0 0 1 {name=p lab=VDD}
-T {0.12 uA dead zone of the lower clamp} 2640 60 0 0 0.15 0.15 {}
 T {trip level and clamp taps} -60 180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=R1
 W=1
-L=60
+L=61
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -214,27 +118,27 @@ T {clamp divider of 51 kohm, a string of its own,
 so that hold current into VT cannot move the taps} -60 360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 300 300 0 0 {name=R2
 W=1
-L=17
+L=14
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 300 270 0 0 {name=p lab=vhi}
 C {lab_pin.sym} 300 330 0 0 {name=p lab=vmid}
 C {lab_pin.sym} 280 300 0 0 {name=p lab=VSS}
-T {upper tap 0.2 V above the trip level} 240 360 0 0 0.15 0.15 {}
+T {upper tap 0.18 V above the trip level} 240 360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 600 300 0 0 {name=R3
 W=1
-L=20
+L=14
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 600 270 0 0 {name=p lab=vmid}
 C {lab_pin.sym} 600 330 0 0 {name=p lab=vlo}
 C {lab_pin.sym} 580 300 0 0 {name=p lab=VSS}
-T {lower tap 0.23 V below the trip level} 540 360 0 0 0.15 0.15 {}
+T {lower tap 0.14 V below the trip level} 540 360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 900 300 0 0 {name=R4
 W=1
-L=60
+L=68
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -255,7 +159,7 @@ mult=1}
 C {lab_pin.sym} 2700 270 0 0 {name=p lab=VDD}
 C {lab_pin.sym} 2700 330 0 0 {name=p lab=VT}
 C {lab_pin.sym} 2680 300 0 0 {name=p lab=VSS}
-T {trip divider, R1 + R2 of the clamp string, 13 kohm at VT.
+T {trip divider of its own, 13 kohm at VT.
 When the two shared a string, an 8-LSB step's hold current
 lifted VT and both taps together, and S reached 1.51 V} 2640 360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 3000 300 0 0 {name=RT2
@@ -267,208 +171,7 @@ mult=1}
 C {lab_pin.sym} 3000 270 0 0 {name=p lab=VT}
 C {lab_pin.sym} 3000 330 0 0 {name=p lab=VSS}
 C {lab_pin.sym} 2980 300 0 0 {name=p lab=VSS}
-T {R3 + R4 of the clamp string} 2940 360 0 0 0.15 0.15 {}
-T {upper clamp} 1440 180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 300 0 0 {name=PR
-W=4
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 270 0 1 {name=p lab=vhi}
-C {lab_pin.sym} 1520 330 0 1 {name=p lab=ghi}
-C {lab_pin.sym} 1480 300 0 0 {name=p lab=ghi}
-C {lab_pin.sym} 1520 300 0 1 {name=p lab=VDD}
-T {replica of PD, low VT type because a
-standard PMOS needs 1.2 V at ss_cold} 1440 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 300 0 0 {name=PD
-W=4
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1820 270 0 1 {name=p lab=S}
-C {lab_pin.sym} 1820 330 0 1 {name=p lab=xhi}
-C {lab_pin.sym} 1780 300 0 0 {name=p lab=ghi}
-C {lab_pin.sym} 1820 300 0 1 {name=p lab=VDD}
-T {common-gate detector, L=2 against DIBL leak} 1740 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=NM
-W=1
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2120 270 0 1 {name=p lab=xhi}
-C {lab_pin.sym} 2080 300 0 0 {name=p lab=xhi}
-C {lab_pin.sym} 2120 330 0 1 {name=p lab=VSS}
-C {lab_pin.sym} 2120 300 0 1 {name=p lab=VSS}
-T {mirror input, gain of about 500 into NK} 2040 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=NK
-W=60
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2420 270 0 1 {name=p lab=S}
-C {lab_pin.sym} 2380 300 0 0 {name=p lab=xhi}
-C {lab_pin.sym} 2420 330 0 1 {name=p lab=VSS}
-C {lab_pin.sym} 2420 300 0 1 {name=p lab=VSS}
-T {sinks 0.7 mA within 0.4 V of VT at
-ss_cold, standard VT so it leaks under 1 nA hot} 2340 360 0 0 0.15 0.15 {}
-T {lower clamp} -60 480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=NR
-W=4
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 570 0 1 {name=p lab=glo}
-C {lab_pin.sym} -20 600 0 0 {name=p lab=glo}
-C {lab_pin.sym} 20 630 0 1 {name=p lab=vlo}
-C {lab_pin.sym} 20 600 0 1 {name=p lab=VSS}
-T {replica of ND} -60 660 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=ND
-W=4
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 320 570 0 1 {name=p lab=ylo}
-C {lab_pin.sym} 280 600 0 0 {name=p lab=glo}
-C {lab_pin.sym} 320 630 0 1 {name=p lab=S}
-C {lab_pin.sym} 320 600 0 1 {name=p lab=VSS}
-T {common-gate detector} 240 660 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 600 0 0 {name=PM
-W=1
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 620 570 0 1 {name=p lab=VDD}
-C {lab_pin.sym} 620 630 0 1 {name=p lab=ylo}
-C {lab_pin.sym} 580 600 0 0 {name=p lab=ylo}
-C {lab_pin.sym} 620 600 0 1 {name=p lab=VDD}
-T {mirror input, low VT for headroom at ss_cold} 540 660 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 600 0 0 {name=PN
-W=8
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 920 570 0 1 {name=p lab=VDD}
-C {lab_pin.sym} 920 630 0 1 {name=p lab=zlo}
-C {lab_pin.sym} 880 600 0 0 {name=p lab=ylo}
-C {lab_pin.sym} 920 600 0 1 {name=p lab=VDD}
-T {gain of 8, drives zlo, never S} 840 660 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=NZD
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 570 0 1 {name=p lab=zlo}
-C {lab_pin.sym} 1180 600 0 0 {name=p lab=zlo}
-C {lab_pin.sym} 1220 630 0 1 {name=p lab=S}
-C {lab_pin.sym} 1220 600 0 1 {name=p lab=VSS}
-T {diode referred to S} 1140 660 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=NF
-W=40
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 570 0 1 {name=p lab=VDD}
-C {lab_pin.sym} 1480 600 0 0 {name=p lab=zlo}
-C {lab_pin.sym} 1520 630 0 1 {name=p lab=S}
-C {lab_pin.sym} 1520 600 0 1 {name=p lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 620 0 0 {name=CZ model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1500 590 0 0 {name=p lab=zlo}
-C {lab_pin.sym} 1500 650 0 0 {name=p lab=VSS}
-T {0.45 pF damps the lower clamp. Without it the clamp
-relaxed in a 170 ns sawtooth that carried S above VT
-when the replica ran 6 to 8 % above IREF_EXT} 1560 600 0 0 0.15 0.15 {}
-T {follower from VDD, 40 times NZD; its gate
-rests at VSS, below S, so it cannot leak} 1440 660 0 0 0.15 0.15 {}
+T {lower half of the trip divider} 2940 360 0 0 0.15 0.15 {}
 T {hold} 1740 480 0 0 0.3 0.3 {}
 C {sky130_stdcells/buf_1.sym} 1800 600 0 0 {name=XBH VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1760 600 0 0 {name=p lab=S_HOLD}
@@ -797,3 +500,326 @@ C {lab_pin.sym} 2160 1500 0 1 {name=p lab=qb}
 C {sky130_stdcells/buf_2.sym} 2400 1500 0 0 {name=XBO VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 2360 1500 0 0 {name=p lab=q}
 C {lab_pin.sym} 2440 1500 0 1 {name=p lab=CMP_OUT}
+T {upper clamp} -60 1740 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1860 0 0 {name=NTU[5:0]
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1830 0 1 {name=p lab=tu}
+C {lab_pin.sym} -20 1860 0 0 {name=p lab=nbg}
+C {lab_pin.sym} 20 1890 0 1 {name=p lab=VSS}
+C {lab_pin.sym} 20 1860 0 1 {name=p lab=VSS}
+T {pair tail, six bias units (24 uA);
+sets how fast NK turns on} -60 1920 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1860 0 0 {name=NU1
+W=16
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 320 1830 0 1 {name=p lab=du}
+C {lab_pin.sym} 280 1860 0 0 {name=p lab=S}
+C {lab_pin.sym} 320 1890 0 1 {name=p lab=tu}
+C {lab_pin.sym} 320 1860 0 1 {name=p lab=VSS}
+T {S at a gate only, so the clamp
+draws nothing from S at VT} 240 1920 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1860 0 0 {name=NU2
+W=16
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 1830 0 1 {name=p lab=VDD}
+C {lab_pin.sym} 580 1860 0 0 {name=p lab=vhi}
+C {lab_pin.sym} 620 1890 0 1 {name=p lab=tu}
+C {lab_pin.sym} 620 1860 0 1 {name=p lab=VSS}
+T {wide, so the pair steers
+in weak inversion at every corner} 540 1920 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1860 0 0 {name=PU1
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 920 1830 0 1 {name=p lab=VDD}
+C {lab_pin.sym} 880 1860 0 0 {name=p lab=du}
+C {lab_pin.sym} 920 1890 0 1 {name=p lab=du}
+C {lab_pin.sym} 920 1860 0 1 {name=p lab=VDD}
+T {low VT for headroom at ss_cold} 840 1920 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1860 0 0 {name=PU2
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 1830 0 1 {name=p lab=VDD}
+C {lab_pin.sym} 1180 1860 0 0 {name=p lab=du}
+C {lab_pin.sym} 1220 1890 0 1 {name=p lab=xhi}
+C {lab_pin.sym} 1220 1860 0 1 {name=p lab=VDD}
+T {matches PU1} 1140 1920 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1860 0 0 {name=NOU[1:0]
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 1830 0 1 {name=p lab=xhi}
+C {lab_pin.sym} 1480 1860 0 0 {name=p lab=nbg}
+C {lab_pin.sym} 1520 1890 0 1 {name=p lab=VSS}
+C {lab_pin.sym} 1520 1860 0 1 {name=p lab=VSS}
+T {dead zone of a third of the tail,
+holds xhi at VSS while S is near VT} 1440 1920 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1860 0 0 {name=NM
+W=0.6
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 1830 0 1 {name=p lab=xhi}
+C {lab_pin.sym} 1780 1860 0 0 {name=p lab=xhi}
+C {lab_pin.sym} 1820 1890 0 1 {name=p lab=VSS}
+C {lab_pin.sym} 1820 1860 0 1 {name=p lab=VSS}
+T {mirror input, gain of 100 into NK} 1740 1920 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1860 0 0 {name=NK
+W=30
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 1830 0 1 {name=p lab=S}
+C {lab_pin.sym} 2080 1860 0 0 {name=p lab=xhi}
+C {lab_pin.sym} 2120 1890 0 1 {name=p lab=VSS}
+C {lab_pin.sym} 2120 1860 0 1 {name=p lab=VSS}
+T {sinks 0.7 mA within 0.24 V of VT
+at ss_cold; its gate rests at VSS} 2040 1920 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1860 0 0 {name=CFF model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2400 1830 0 0 {name=p lab=S}
+C {lab_pin.sym} 2400 1890 0 0 {name=p lab=xhi}
+T {32 fF feeds S forward to NK. Without it
+the clamp rang by 0.27 V at ff_hot} 2340 1920 0 0 0.15 0.15 {}
+T {lower clamp} -60 2100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2220 0 0 {name=PTL
+W=24
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2190 0 1 {name=p lab=VDD}
+C {lab_pin.sym} -20 2220 0 0 {name=p lab=pbg}
+C {lab_pin.sym} 20 2250 0 1 {name=p lab=tl}
+C {lab_pin.sym} 20 2220 0 1 {name=p lab=VDD}
+T {pair tail, twelve bias units (33 uA)} -60 2280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 2220 0 0 {name=PL1
+W=16
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 320 2190 0 1 {name=p lab=tl}
+C {lab_pin.sym} 280 2220 0 0 {name=p lab=S}
+C {lab_pin.sym} 320 2250 0 1 {name=p lab=dl}
+C {lab_pin.sym} 320 2220 0 1 {name=p lab=VDD}
+T {S at a gate only; low VT,
+since S sits near 0.6 V at ss_cold} 240 2280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 2220 0 0 {name=PL2
+W=16
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 620 2190 0 1 {name=p lab=tl}
+C {lab_pin.sym} 580 2220 0 0 {name=p lab=vlo}
+C {lab_pin.sym} 620 2250 0 1 {name=p lab=VSS}
+C {lab_pin.sym} 620 2220 0 1 {name=p lab=VDD}
+T {matches PL1} 540 2280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2220 0 0 {name=NL1
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 920 2190 0 1 {name=p lab=dl}
+C {lab_pin.sym} 880 2220 0 0 {name=p lab=dl}
+C {lab_pin.sym} 920 2250 0 1 {name=p lab=VSS}
+C {lab_pin.sym} 920 2220 0 1 {name=p lab=VSS}
+T {folds the pair current onto ylo} 840 2280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2220 0 0 {name=NL2
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 2190 0 1 {name=p lab=ylo}
+C {lab_pin.sym} 1180 2220 0 0 {name=p lab=dl}
+C {lab_pin.sym} 1220 2250 0 1 {name=p lab=VSS}
+C {lab_pin.sym} 1220 2220 0 1 {name=p lab=VSS}
+T {matches NL1} 1140 2280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2220 0 0 {name=POU[3:0]
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 2190 0 1 {name=p lab=VDD}
+C {lab_pin.sym} 1480 2220 0 0 {name=p lab=pbg}
+C {lab_pin.sym} 1520 2250 0 1 {name=p lab=ylo}
+C {lab_pin.sym} 1520 2220 0 1 {name=p lab=VDD}
+T {dead zone of a third of the tail,
+holds ylo at VDD while S is near VT} 1440 2280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 2220 0 0 {name=PM
+W=0.84
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 2190 0 1 {name=p lab=VDD}
+C {lab_pin.sym} 1780 2220 0 0 {name=p lab=ylo}
+C {lab_pin.sym} 1820 2250 0 1 {name=p lab=ylo}
+C {lab_pin.sym} 1820 2220 0 1 {name=p lab=VDD}
+T {mirror input, gain of 100 into PK} 1740 2280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 2220 0 0 {name=PK
+W=84
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 2190 0 1 {name=p lab=VDD}
+C {lab_pin.sym} 2080 2220 0 0 {name=p lab=ylo}
+C {lab_pin.sym} 2120 2250 0 1 {name=p lab=S}
+C {lab_pin.sym} 2120 2220 0 1 {name=p lab=VDD}
+T {sources 0.5 mA within 0.28 V of VT at ss_cold;
+standard VT, so it leaks under 1 nA hot} 2040 2280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 2220 0 0 {name=CFL model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2400 2190 0 0 {name=p lab=S}
+C {lab_pin.sym} 2400 2250 0 0 {name=p lab=ylo}
+T {32 fF feeds S forward to PK} 2340 2280 0 0 0.15 0.15 {}

@@ -44,8 +44,19 @@ VT3    t3_src  0  pwl(0 {vdd} 1u {vdd} 2u {vdd} 3u {vdd} 4u {vdd} 5u {vdd})
 XB4    t4_src  VSS VSS VDD VDD  TRIM4  sky130_fd_sc_hd__buf_2
 XB3    t3_src  VSS VSS VDD VDD  TRIM3  sky130_fd_sc_hd__buf_2
 
-* IREF_EXT with its pad capacitance
-IEXT   0  S  pwl(0 {8*iunit} 1u {8*iunit} 2u {8*iunit} 3u {8*iunit} 4u {8*iunit} 5u {8*iunit}) ac 1
+* ------------------------------------------------------------------------------
+* IREF_EXT
+* ------------------------------------------------------------------------------
+* IREF_EXT comes from a PMOS mirror whose current falls above about 1.4 V, so
+* that a trial which carries S out of the pin's compliance shows in the error.
+* IEXT programs the mirror's input, and the control block divides each level
+* by the mirror's ratio. VIEXT reads the current into S.
+.include iref_mirror.sp
+IEXT   mx    0  pwl(0 {8*iunit} 1u {8*iunit} 2u {8*iunit} 3u {8*iunit} 4u {8*iunit} 5u {8*iunit}) ac 1
+XIREF  mx    mout  iref_mirror  ibias={10u*(1+range)}
+VIEXT  mout  S  0
+
+* pad capacitance
 XCEXT  S  VSS  sky130_fd_pr__cap_mim_m3_1 W=38 L=38 MF=1
 
 * ------------------------------------------------------------------------------
@@ -77,7 +88,7 @@ set num_threads=1
 * Every operating point here fails a plain Newton solve, so noopiter goes
 * straight to gmin stepping.
 option klu noopiter
-save v(S) v(CMP_OUT) v(xcmp.VT) i(VSENSE) v(unit) v(VDD) v(mismatch) v(xcmp.pa) v(xcmp.pb)
+save v(S) v(CMP_OUT) v(xcmp.VT) i(VSENSE) i(VIEXT) v(unit) v(VDD) v(mismatch) v(xcmp.pa) v(xcmp.pb)
 
 * first guess of the replica current, with IREF_EXT at eight units
 op
@@ -85,6 +96,7 @@ let iunit_op = v(unit)
 let vdd_op = v(VDD)
 let mismatch_op = v(mismatch)
 let ifirst_op = i(VSENSE)
+let kmir_op = i(VIEXT)/(8*v(unit))
 
 * loop state lives in the const plot, which every later plot can see
 setplot const
@@ -92,6 +104,7 @@ let iunit = op1.iunit_op
 let vlevel = op1.vdd_op
 let mismatch = op1.mismatch_op
 let ifirst = op1.ifirst_op
+let kmir = op1.kmir_op
 let tstep = 1u
 let window = 0.005*iunit
 let steps = 4
@@ -108,6 +121,11 @@ let ipass3 = 0
 let ratio = 0
 let level = ifirst
 let next = 0
+let in_level = 0
+let in_next = 0
+let in_pass1 = 0
+let in_pass2 = 0
+let in_hold = 0
 let bit4 = 0
 let bit3 = vlevel
 let next4 = 0
@@ -137,6 +155,7 @@ let ihold = 0
 let gain_s = 0
 let smax = 0
 let smin = 0
+let strip = 0
 let points = 0
 let err_low = 0
 let err_high = 0
@@ -152,18 +171,25 @@ let err_max = 0
 * instead would each cost a gmin stepping under ngbehavior=hsa. The secant
 * needs the first pass's large step left out, because the replica is not
 * linear over it.
-alter @iext[pwl] = [ 0 $&level 1u $&level 2u $&level 3u $&level 4u $&level 5u $&level ]
+* Every level below is the current into S. It is divided by the mirror's
+* ratio to program IEXT, first from the operating point and then from the end
+* of the third pass, at the replica current.
+let in_level = level/kmir
+alter @iext[pwl] = [ 0 $&in_level 1u $&in_level 2u $&in_level 3u $&in_level 4u $&in_level 5u $&in_level ]
 stop when time = 0.25u
 tran 10n $&tmax 0 100n
 let ipass1 = i(VSENSE)[length(time) - 1]
-alter @iext[pwl] = [ 0 $&level 0.26u $&level 0.27u $&ipass1 0.5u $&ipass1 0.75u $&ipass1 1u $&ipass1 ]
+let in_pass1 = ipass1/kmir
+alter @iext[pwl] = [ 0 $&in_level 0.26u $&in_level 0.27u $&in_pass1 0.5u $&in_pass1 0.75u $&in_pass1 1u $&in_pass1 ]
 stop when time = 0.5u
 resume
 let ipass2 = i(VSENSE)[length(time) - 1]
-alter @iext[pwl] = [ 0 $&ipass1 0.51u $&ipass1 0.52u $&ipass2 0.75u $&ipass2 0.9u $&ipass2 1u $&ipass2 ]
+let in_pass2 = ipass2/kmir
+alter @iext[pwl] = [ 0 $&in_pass1 0.51u $&in_pass1 0.52u $&in_pass2 0.75u $&in_pass2 0.9u $&in_pass2 1u $&in_pass2 ]
 stop when time = 0.75u
 resume
 let ipass3 = i(VSENSE)[length(time) - 1]
+let kmir = i(VIEXT)[length(time) - 1]/in_pass2
 if abs(ipass2 - ipass1) gt 1p
   let ratio = (ipass3 - ipass2)/(ipass2 - ipass1)
 end
@@ -181,7 +207,8 @@ let icenter = ipass2 + (ipass3 - ipass2)/(1 - ratio)
 * code for the next trial. The loop is capped at the most trials that two
 * sweeps can take.
 let level = icenter - tstep
-alter @iext[pwl] = [ 0 $&ipass2 0.76u $&ipass2 0.77u $&level 0.9u $&level 1u $&level 2u $&level ]
+let in_level = level/kmir
+alter @iext[pwl] = [ 0 $&in_pass2 0.76u $&in_pass2 0.77u $&in_level 0.9u $&in_level 1u $&in_level 2u $&in_level ]
 stop when time = $&tread
 resume
 repeat 24
@@ -220,7 +247,9 @@ repeat 24
       let t2 = tstart + 0.01u
       let t3 = tstart + 1u
       let t4 = tstart + 2u
-      alter @iext[pwl] = [ 0 $&level $&tread $&level $&tstart $&level $&t2 $&next $&t3 $&next $&t4 $&next ]
+      let in_level = level/kmir
+      let in_next = next/kmir
+      alter @iext[pwl] = [ 0 $&in_level $&tread $&in_level $&tstart $&in_level $&t2 $&in_next $&t3 $&in_next $&t4 $&in_next ]
       alter @vt4[pwl] = [ 0 $&bit4 $&tread $&bit4 $&tstart $&bit4 $&t2 $&next4 $&t3 $&next4 $&t4 $&next4 ]
       alter @vt3[pwl] = [ 0 $&bit3 $&tread $&bit3 $&tstart $&bit3 $&t2 $&next3 $&t3 $&next3 $&t4 $&next3 ]
       let level = next
@@ -248,6 +277,10 @@ let ihold = iheld
 let gain_s = abs(ds_pre - dvt)/tstep
 let smax = vecmax(v(S))
 let smin = vecmin(v(S))
+let strip = smax - dvt
+if dvt - smin gt strip
+  let strip = dvt - smin
+end
 let points = length(time)
 let err_low = icenter + trip_low - ihold
 let err_high = icenter + trip_high - ihold
@@ -266,7 +299,8 @@ end
 * with .noise and added at 3 sigma. With S held, the preamplifier's output
 * noise covers the input pair and the noise sampled on S. It is referred to S by
 * the preamplifier's gain and to current by the sense gain.
-alter @iext[pwl] = [ 0 $&ihold 1u $&ihold 2u $&ihold 3u $&ihold 4u $&ihold 5u $&ihold ]
+let in_hold = ihold/kmir
+alter @iext[pwl] = [ 0 $&in_hold 1u $&in_hold 2u $&in_hold 3u $&in_hold 4u $&in_hold 5u $&in_hold ]
 alter @vt4[pwl] = [ 0 0 1u 0 2u 0 3u 0 4u 0 5u 0 ]
 alter @vt3[pwl] = [ 0 $&vlevel 1u $&vlevel 2u $&vlevel 3u $&vlevel 4u $&vlevel 5u $&vlevel ]
 delete all
@@ -302,8 +336,9 @@ let noise_current_pct = 300*sqrt(var_sense)/iunit
 * figures
 let err_pct = 100*err_max/iunit
 let irep_ua = 1e6*ihold
-let s_max = smax
-let s_min = smin
+let s_max_v = smax
+let s_min_v = smin
+let s_trip_v = strip
 let gain_s_kohm = gain_s/1e3
 print gain_s_kohm
 print points
@@ -312,7 +347,9 @@ if mismatch eq 0
   print noise_current_pct
 end
 print irep_ua
-print s_max
-print s_min
+print kmir
+print s_max_v
+print s_min_v
+print s_trip_v
 print err_pct
 .endc
