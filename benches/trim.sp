@@ -144,8 +144,8 @@ end
 * distance of S from the trip level
 * VT is read 0.45 us after the last release of each search, once the hold
 * current that drags it has died away.
-meas tran rel_low find when v(s_hold)=0.9 fall=last from=5u to=18u
-meas tran rel_high find when v(s_hold)=0.9 fall=last from=19u to=32u
+meas tran rel_low when v(s_hold)=0.9 fall=last from=5u to=18u
+meas tran rel_high when v(s_hold)=0.9 fall=last from=19u to=32u
 let t_vt_low = rel_low + 0.45u
 let t_vt_high = rel_high + 0.45u
 meas tran vt_low find v(xcmp.vt) at=$&t_vt_low
