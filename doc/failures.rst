@@ -257,6 +257,35 @@ the image bench.
        clamp taps come from the first string. S now peaks at 1.35 V at tt,
        1.34 V at ff_hot and 1.20 V at ss_cold in the trim bench, with the
        searches ending at codes 12, 4 and 22.
+   * - After the 8-LSB step onto a code near balance in the high range, S
+       reached 1.416 V at tt and 1.512 V at ff_hot in the cmp_high bench,
+       0.50 V from VT and above the 1.4 V compliance of IREF_EXT. The trim
+       searches reached VT + 0.45 V at tt.
+     - Each clamp's detector took its current from S, so it ran on 0.25 uA
+       to keep its leakage near 1 nA. It then needed tens of ns to lift its
+       output gate while S rose by up to 10 mV/ns, and it overshot by 0.15 V
+       even on the slow ramps of 1-LSB trials.
+     - First attempt: the old detectors boosted tenfold while S is held,
+       with a transmission-gate hold and a capacitor from S to the upper
+       output gate. The code-step peak fell to 1.20 V at tt, but trials of
+       6 to 12 uA still overshot by 0.34 to 0.42 V at tt and ff_hot (a
+       comparator-only deck driven by the recorded replica current), because
+       the detector is starved again while S integrates. Not kept.
+   * - The first differential-pair clamps rang, the upper one by 0.27 V peak
+       to peak at ff_hot and a follower lower clamp by 55 to 110 mV, and a
+       cmp_high run at tt took 5,190 timepoints against 3,202.
+     - The mirror into each output device adds a pole that falls with the
+       clamp current, and S is a bare capacitor while it integrates.
+     - Second attempt, kept: differential-pair detectors (an NMOS pair with
+       a 24 uA tail against a tap at VT + 0.18 V, a low-VT PMOS pair with a
+       33 uA tail against VT - 0.14 V) with S on a gate only and a dead zone
+       of a third of the tail, each mirrored into an output device with a
+       gain of 100, 32 fF from S to each output gate, and a PMOS output from
+       VDD in the lower clamp. Current into S at VT is 0.6 nA at ff_hot.
+       S now peaks at 1.130 / 1.056 / 1.203 V (cmp_high) and 1.121 / 1.037 /
+       1.176 V (trim) at tt / ss_cold / ff_hot, within 0.25 V of VT, and
+       cmp_high reads 0.105 / 0.153 / 0.102 % of a unit (single signoff sim
+       runs on the extracted core). The comparator draws 57 uA more at tt.
 
 2.5 Benches and tools
 ---------------------
@@ -660,3 +689,72 @@ against the bench before it in pairs, with ngspice's own time per analysis.
    * - .noise on KLU stopped the run.
      - ngspice 45 refuses noise analysis with option KLU.
      - .noise stays on SPARSE.
+
+The RF benches' attempts below were run by hand at tt, baseline against
+candidate, on copies of the sign-off's run folders (extracted core). A change
+was kept only where no figure moved by more than 0.02 dB (fund ratio,
+wanted sideband), 1 dB (image below -50 dBc) or 0.05 mW (power). The image
+figure moved by 1 to 5 dB under every change while the wanted sideband and
+the static full scale moved by less than 0.15 %, so an image A/B cannot be
+judged to 1 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - abstol=1e-10 and vntol=1e-5 on the image deck moved image_dbc from
+       -53.71 to -56.98 dBc (range 0) and from -62.70 to -61.74 dBc
+       (range 1).
+     - The tolerances do not set the step: 5,529 timepoints against 5,545
+       and 2 % fewer iterations, with no CPU time saved.
+     - Not kept, and not tried on the other RF decks.
+   * - method=gear on the image deck took 7,352 timepoints against 5,545 and
+       45 % more CPU time, and moved image_dbc to -58.58 and -66.94 dBc.
+     - Gear takes more steps at the LO and data edges and rejects more of
+       them (1,816 against 1,179).
+     - Not kept.
+   * - A 50 ns held start on the image deck read static_ma 0.071 % (range 0)
+       and 0.134 % (range 1) high, and moved image_dbc to -59.14 and
+       -61.04 dBc, for 6 % fewer timepoints.
+     - The bias still creeps through the 0.1 us hold, by about 0.02 % of full
+       scale a CLK_D period in the low range and 0.03 % in the high range.
+     - Not kept. The image bench keeps its 0.1 us hold.
+   * - The fund bench held its LO for 0.1 us, about 690 of its 3,372
+       timepoints, though its figure reads only the running LO.
+     - The hold was taken over from the image bench, which reads word A's
+       static full scale in it.
+     - The LO starts at 30 ns. ratio_db moved by less than 0.001 dB in both
+       ranges, with 2,938 timepoints against 3,372 and 12 % fewer iterations.
+   * - The power bench ran 16 LO periods of tone before its window.
+     - The window was taken over from the image bench.
+     - The window opens 4 LO periods after the first word: pdc_mw 44.707
+       against 44.697 mW, 4,320 timepoints against 5,498.
+   * - A 40 ns held start on top of the shorter window read pdc_mw
+       44.750 mW, 0.053 mW above the baseline.
+     - The bias creep, about 0.001 mW an LO period in the window.
+     - Not kept.
+   * - Starting the whole bench's LO at 17.5 us instead of 18 us moved
+       main_typical from 0.4908 to 0.5001 dB and saved no CPU time (6,948
+       timepoints against 7,012).
+     - The held LO after the search runs at the 10 ns step limit, and the
+       wanted sideband is 0.1 % lower with 0.5 us less settling after trim.
+     - Not kept.
+   * - The RF decks' trim search by operating points took 45 s a point
+       where Newton's method failed and gmin stepping took over (a step of
+       8 or 16 LSB moves the whole current chain).
+     - Newton's default 100 iterations a point are too few from the last
+       point's solution.
+     - itl1=400: two of the four later points converged in 131 and 234
+       iterations, and a search of five points took 3,710 iterations
+       against 5,424. An image run at tt with its search took 16.1 minutes
+       against 16.8 minutes at the reset code, because the transient's own
+       first operating point starts from the search's last.
+   * - The comparator deck with the new clamps and the IREF_EXT mirror took
+       199 s of ngspice time at tt in cmp_high against 180 s.
+     - The transient is unchanged (3,332 timepoints against 3,202); the
+       operating points before .ac and .noise take 7,784 gmin-stepping
+       iterations against 5,376, not traced further.
+     - Kept, as the cost of the clamps.
