@@ -160,6 +160,21 @@ def results_table(rows, values, sources):
     return table(["Row", "Limit", "Schematic", "Extracted core", "Model or logic", "Status"], lines)
 
 
+def rf_codes(run):
+    """Trim code that each RF bench searched and ran at, by corner."""
+    lines = []
+    runs = {bench: printed(run, bench) for bench in ("fund", "image", "power")}
+    for corner in CORNERS:
+        line = [corner]
+        for bench, where in (("fund", "range_0"), ("fund", "range_1"), ("image", "range_0"),
+                             ("image", "range_1"), ("power", None)):
+            key = corner if where is None else f"{corner}_{where}"
+            codes = runs[bench].get(key, {}).get("trim_code")
+            line.append(f"{codes[-1]:.0f}" if codes else "not run")
+        lines.append(line)
+    return lines
+
+
 def statistics_line(name, samples, unit):
     if len(samples) < 2:
         return [name, unit, "", "", "", ""]
@@ -279,6 +294,8 @@ def write(run, core_run, sweeps_path, revision, output, records_run="the same si
                         else "" for name, target in (("ifs_low_ma", 1.0), ("ifs_high_ma", 4.0))])
     codes_table = table(["Corner", "Code, low range", "Code, high range", "Full scale, low (mA)",
                          "Full scale, high (mA)"], codes)
+    rf_codes_table = table(["Corner", "fund, low", "fund, high", "image, low", "image, high", "power, high"],
+                           rf_codes(run))
 
     # mismatch statistics
     mismatch = []
@@ -344,7 +361,8 @@ def write(run, core_run, sweeps_path, revision, output, records_run="the same si
         long_text = "The long model records were not made for this datasheet.\n"
 
     written = plots(run, sweeps, Path(output).parent)
-    text = template.format(revision=revision, results=results, spread_table=spread_table, codes_table=codes_table,
+    text = template.format(revision=revision, results=results, rf_codes_table=rf_codes_table,
+                           spread_table=spread_table, codes_table=codes_table,
                            mismatch_table=mismatch_table, power_table=power_table, startup_table=startup_table, model_table=model_table,
                            long_text=long_text, records_run=records_run)
     header = (".. Written by python3 -m ashmap.datasheet (make datasheet) from the sign-off run of revision "

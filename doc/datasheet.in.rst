@@ -162,6 +162,11 @@ blocks as schematics, every block as a schematic, or the model. The logic rows
 come from Icarus and from the kit's OpenROAD flow.
 
 {results}
+The fund, image and power benches each search their trim code at their
+corner and range by operating points with the SAR's rule, and run their
+transient at that code with the half LSB. The codes they ran at are below.
+
+{rf_codes_table}
 6. Spread before trim
 =====================
 

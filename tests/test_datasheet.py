@@ -43,3 +43,14 @@ def test_results_place_each_row_by_source_and_judge_it():
 def test_a_miss_is_found_in_either_order(values):
     entries = [("tt", value, "mA", "") for value in values]
     assert not datasheet.met(entries, ROWS[0])
+
+
+def test_rf_codes_by_bench_corner_and_range(tmp_path):
+    for bench, where, code in (("fund", "tt_range_0", 12), ("fund", "tt_range_1", 13), ("image", "ss_cold_range_0", 23),
+                               ("power", "tt", 11)):
+        folder = tmp_path / "spec" / bench / where
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"noise\ntrim_code = {code}\n")
+    lines = datasheet.rf_codes(tmp_path)
+    assert lines[0] == ["tt", "12", "13", "not run", "not run", "11"]
+    assert lines[1] == ["ss_cold", "not run", "not run", "23", "not run", "not run"]
