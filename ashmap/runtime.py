@@ -18,14 +18,13 @@ class TimingError(ValueError):
 # One run
 # ------------------------------------------------------------------------------
 def run_minutes(folder):
-    """Elapsed minutes of a run, from its deck or command log to the newest
-    file that it wrote."""
+    """Elapsed minutes of a run, from the first file written in its folder to
+    the last."""
     folder = Path(folder)
-    start = [f for f in (folder / "run.sp", folder / "command.log") if f.is_file()]
-    if not start:
+    if not any((folder / name).is_file() for name in ("run.sp", "command.log")):
         raise TimingError(f"{folder}: neither run.sp nor command.log")
-    files = [f for f in folder.iterdir() if f.is_file() and not f.is_symlink()]
-    return (max(f.stat().st_mtime for f in files) - min(f.stat().st_mtime for f in start)) / 60
+    times = [f.stat().st_mtime for f in folder.iterdir() if f.is_file() and not f.is_symlink()]
+    return (max(times) - min(times)) / 60
 
 
 def peak_mb(folder):

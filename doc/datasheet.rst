@@ -1,4 +1,4 @@
-.. Written by python3 -m ashmap.datasheet (make datasheet) from the sign-off run of revision 790d583; edit doc/datasheet.in.rst or that module, not this file.
+.. Written by python3 -m ashmap.datasheet (make datasheet) from the sign-off run of revision df436b8; edit doc/datasheet.in.rst or that module, not this file.
 
 ========================================
 ashmapbias IQ-mapping transmit DAC
@@ -24,7 +24,7 @@ cell's source is split in two halves whose data change a quarter LO period
 apart, which nulls the hold image of four-period words. Each half has its own
 cascode pair, its own keep-alive current and four identical switch drivers.
 
-The figures below come from the sign-off run of revision 790d583. The array
+The figures below come from the sign-off run of revision df436b8. The array
 core (ashmap_core) is simulated from its extracted layout, with capacitance
 only, in every bench that holds it. Every other block is simulated from its
 schematic. The model figures come from the real-number SystemVerilog model,
@@ -205,43 +205,43 @@ come from Icarus and from the kit's OpenROAD flow.
    * - cmp_error (% of unit)
      - at most 0.5
      - 
-     - 0.1690 / 0.2035 / 0.1723
+     - 0.1695 / 0.1423 / 0.1124
      - 
      - met
    * - cmp_error_mismatch (% of unit)
      - at most 0.5
      - 
-     - 0.1220 to 0.1833
+     - 0.05761 to 0.1858
      - 
      - met
    * - fund_ratio (dB)
      - at least 2.51, at most 3.51
      - 
-     - 2.872 to 2.961 / 2.860 to 2.917 / 2.857 to 2.953
+     - 2.855 to 2.942 / 2.864 to 2.934 / 2.830 to 2.948
      - 
      - met
    * - image (dBc)
      - at most -40
      - 
-     - -62.70 to -53.71 / -58.28 to -57.80 / -57.32 to -56.00
+     - -60.83 to -58.00 / -59.29 to -59.20 / -56.86 to -51.16
      - 
      - met
    * - power (mW)
      - at most 58
      - 
-     - 44.70
+     - 45.09
      - 
      - met
    * - main_typical (dB)
      - at most 0.5
      - 
-     - 0.4908
+     - 0.5288
      - 
-     - met
+     - missed
    * - main_corners (dB)
      - at most 1
      - 
-     - 0.4908 / 0.1968 / 0.6737
+     - 0.5288 / 0.1968 / 0.6651
      - 
      - met
    * - startup (us)
@@ -260,19 +260,19 @@ come from Icarus and from the kit's OpenROAD flow.
      - at most 0.3
      - 
      - 
-     - 0.01854 / 0.01541 / 0.03753
+     - 0.01102 / 0.04571 / 0.07698
      - met
    * - im3 (dBc)
      - at most -50
      - 
      - 
-     - -57.10 / -57.06 / -57.11
+     - -57.10 / -57.06 / -57.12
      - met (stretch)
    * - image_mismatch (dBc)
      - at most -45
      - 
      - 
-     - -55.87 / -54.92 / -56.87
+     - -55.81 / -54.66 / -57.23
      - met (stretch)
    * - logic_bench
      - at most 0
@@ -307,7 +307,7 @@ come from Icarus and from the kit's OpenROAD flow.
    * - image_wanted (dB)
      - at most 1
      - 
-     - 0.1331 to 0.3587 / 0.05338 to 0.2185 / 0.1770 to 0.4137
+     - 0.09407 to 0.3267 / 0.08542 to 0.1076 / 0.1916 to 0.5184
      - 
      - met
    * - whole_done
@@ -361,13 +361,43 @@ come from Icarus and from the kit's OpenROAD flow.
    * - cmp_high (% of unit)
      - at most 0.5
      - 
-     - 0.1034 / 0.1498 / 0.1080
+     - 0.1048 / 0.1525 / 0.1019
      - 
      - met
    * - s_max (V)
      - at most 1.4
      - 
-     - 1.365 / 1.211 / 1.326
+     - 1.121 / 1.037 / 1.176
+     - 
+     - met
+   * - s_trip (V)
+     - at most 0.4
+     - 
+     - 0.2290 / 0.2275 / 0.2111
+     - 
+     - met
+   * - cmp_s_max (V)
+     - at most 1.4
+     - 
+     - 1.093 / 1.016 / 1.176
+     - 
+     - met
+   * - cmp_s_trip (V)
+     - at most 0.4
+     - 
+     - 0.1797 / 0.1903 / 0.1745
+     - 
+     - met
+   * - cmp_high_s_max (V)
+     - at most 1.4
+     - 
+     - 1.130 / 1.056 / 1.203
+     - 
+     - met
+   * - cmp_high_s_trip (V)
+     - at most 0.4
+     - 
+     - 0.2351 / 0.2485 / 0.2102
      - 
      - met
    * - model_image (dBc)
@@ -394,6 +424,38 @@ The drawn core's own row is judged in its analog configuration.
      - 4.005 / 4.000 / 4.013
      - 
      - met
+
+The fund, image and power benches each search their trim code at their
+corner and range by operating points with the SAR's rule, and run their
+transient at that code with the half LSB. The codes they ran at are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fund, low
+     - fund, high
+     - image, low
+     - image, high
+     - power, high
+   * - tt
+     - 12
+     - 12
+     - 12
+     - 12
+     - 12
+   * - ss_cold
+     - 23
+     - 23
+     - 23
+     - 23
+     - not run
+   * - ff_hot
+     - 4
+     - 4
+     - 4
+     - 4
+     - not run
 
 6. Spread before trim
 =====================
@@ -511,10 +573,10 @@ below.
      - 4.056
    * - cmp_error_mismatch, tt
      - % of unit
-     - 0.1687
-     - 0.009483
-     - 0.1220
-     - 0.1833
+     - 0.1260
+     - 0.03618
+     - 0.05761
+     - 0.1858
    * - span_margin, tt
      - LSB
      - 13.03
@@ -549,16 +611,16 @@ unit current, and the rest is taken by difference.
      - Power (mW)
      - Source
    * - VDD: reference, trim DAC, master stack, comparator, LO and clock buffers, cell logic
-     - 5.426
+     - 5.548
      - power bench
    * - VDDIO: the 126 array units
      - 26.67
      - trimmed unit current of the trim bench, times 126 units and 3.3 V
    * - VDDIO: keep-alive currents and the cascode bias branch
-     - 12.60
+     - 12.87
      - the rest of VDDIO
    * - total
-     - 44.70
+     - 45.09
      - power bench
 
 9. Start-up and stability
@@ -639,45 +701,45 @@ gives the transistors' fundamental, against which model_agreement is judged.
      - Fundamental, transistors (mA)
      - Image, no mismatch (dBc)
    * - tt
-     - 15.87
+     - 16.02
      - 0.4064
-     - 58.21
-     - 51.99
-     - 166.2
+     - 46.57
+     - 49.40
+     - 172.9
      - 579.1
-     - 1.665
-     - 1.668
-     - -68.89
+     - 1.677
+     - 1.674
+     - -68.67
    * - ss_cold
-     - 13.39
+     - 16.23
      - 0.4780
-     - 58.21
-     - 41.45
-     - 166.2
+     - 46.57
+     - 31.99
+     - 172.9
      - 578.7
-     - 1.416
-     - 1.419
-     - -71.90
+     - 1.729
+     - 1.738
+     - -70.31
    * - ff_hot
-     - 18.81
+     - 16.14
      - 0.3335
      - 90.95
-     - 31.00
+     - 46.92
      - 199.8
      - 579.6
-     - 1.965
-     - 1.956
-     - -66.74
+     - 1.657
+     - 1.643
+     - -67.56
 
-Over 200 mismatch draws the model's image of the LO/32 tone lies between -73.66
-and -52.08 dBc (mean -65.00 dBc). The two-tone record's worst third-order
+Over 200 mismatch draws the model's image of the LO/32 tone lies between -73.55
+and -52.04 dBc (mean -64.95 dBc). The two-tone record's worst third-order
 product is -57.10 dBc against the weaker tone; the same words on ideal square
 LOs give -57.17 dBc, the floor set by rounding the words. Over 10 draws of the
 static sweep of word A the end-point INL is at most 0.03903 LSB and the DNL at
 most 0.04282 LSB.
 
 The long records come from `make model-records`, on the parameters that the
-model bench took in a run of that bench alone at tt after the sign-off, on revision dc33f19, which printed the sign-off's figures at tt.
+model bench took in the same sign-off at tt.
 
 .. image:: datasheet_tone.png
 

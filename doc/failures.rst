@@ -539,6 +539,23 @@ bound. Each attempt below was a whole-bench run at tt with `signoff sim`.
        range, and power rose from 38.96 to 44.70 mW, all at tt. The image of
        the whole bench's LO/16 tone, which no row bounds, read -45.0 dBc
        against -49.6 dBc before.
+   * - main_typical read 0.5288 dB at tt in the sign-off of revision
+       df436b8, against 0.4908 dB at revision 6a8dd4b, at the same trim code
+       (12 with the half step) and with the same VB, VCAS and S.
+     - The whole bench's fundamental agrees period by period between the two
+       revisions until the eleventh LO period and then differs by about 1 %
+       either way: the spread is the transient's error at reltol 1e-3, not
+       the comparator's new clamps. Third attempt, three whole-bench runs at
+       tt: xtrtol 1 instead of 7 read 0.5130 dB; reltol 1e-4 read 0.51294 dB
+       with the new comparator and 0.51293 dB with the old one. The converged
+       figure, about 0.513 dB, is over the bound by 0.013 dB whichever
+       comparator the core has, so the RF path's loss (finding 31 of the
+       design review) leaves no margin at tt.
+     - Open: the row stays in signoff/pending with its figure until the RF
+       loss is reduced by design, as the design review's finding 31 plans.
+       The bench's tolerances are not changed, as the tighter runs take
+       twice the time (1,988 s of analysis against 915 s) and do not bring
+       the row within its bound.
 
 2.9 Model and logic benches
 ---------------------------

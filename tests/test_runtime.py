@@ -39,8 +39,10 @@ def test_slowest_and_peak_in_both_orders(tmp_path):
 
 
 def test_command_bench_without_size(tmp_path):
-    make_run(tmp_path / "logic" / "once", 1.0, start_file="command.log")
+    make_run(tmp_path / "logic" / "once", 1.0, start_file="command.log.cmd")
+    (tmp_path / "logic" / "once" / "run.log").rename(tmp_path / "logic" / "once" / "command.log")
     found = runtime.benches(tmp_path)
+    assert found["logic"][1] == pytest.approx(1.0)
     assert found["logic"][3] is None
     assert "not printed" in runtime.table(found)
 

@@ -36,20 +36,23 @@ quarter-period offset does not depend on where CLK_D's edges fall.
 ## Results
 
 The table comes from one whole sign-off, run by `bash .ci/run` on a clean
-clone of revision 790d583 with an empty HOME. Both configurations ended in
-`SIGNOFF PASS`: ashmap_core (DRC, LVS, extraction, the core's own row and the
-layout fault) and ashmapbias (lock, the 32 rows of its spec check and three
-planted faults). Every bench that holds ashmap_core simulates its extracted
-layout (capacitance only) with every other block from its schematic; the
-clocks, start-up and reference-loop benches hold no part of the core. Each
-cell gives tt, ss_cold and ff_hot in that order. Where a row sets both
-ranges, the cell gives the low range first and the high range second. Where
-it covers mismatch samples or CLK_D offsets, the cell gives the least and
-greatest value at each listed corner; cmp_error_mismatch is judged at tt
-only. Later commits changed documents and the model's driver (its record
-names and time format, and how it reads an ngspice error). A second whole
-sign-off on revision 58a6501, the last to change anything but documents,
-ended the same way and printed every figure of the table unchanged.
+clone of revision df436b8 with an empty HOME. ashmap_core ended in `SIGNOFF
+PASS` (DRC, LVS, extraction, the core's own row and the layout fault).
+ashmapbias met 36 of the 37 rows of its spec check, its lock and its three
+planted faults, and missed main_typical at tt by 0.029 dB, so it ended in
+`SIGNOFF FAIL` then; main_typical now stands in signoff/pending with that
+figure, and later commits changed no bench or circuit, so the same run now
+ends in `SIGNOFF OPEN`. Every bench that holds ashmap_core simulates its
+extracted layout (capacitance only) with every other block from its
+schematic; the clocks, start-up and reference-loop benches hold no part of
+the core. Each cell gives tt, ss_cold and ff_hot in that order. Where a row
+sets both ranges, the cell gives the low range first and the high range
+second. The RF rows give the trim code (0 to 31, with the half step set
+after the search) at which each bench ran, which the bench found itself by
+the SAR's rule on operating points at its corner, the same in both ranges.
+Where a row covers mismatch samples or CLK_D offsets, the cell gives the
+least and greatest value at each listed corner; cmp_error_mismatch is judged
+at tt only.
 
 | Row | Limit | tt / ss_cold / ff_hot | Simulated | Status |
 |---|---|---|---|---|
@@ -58,24 +61,24 @@ ended the same way and printed every figure of the table unchanged.
 | drift (%) | at most 8 | 1.471 / 2.159 / 1.243 | extracted core | met |
 | range_ratio | at least 3.92, at most 4.08 | 4.003 / 4.002 / 4.020 | extracted core | met |
 | range_ratio_mismatch | at least 3.92, at most 4.08 | 3.949 to 4.053 / 3.928 to 4.073 / 3.978 to 4.056 | extracted core | met |
-| cmp_error (% of unit) | at most 0.5 | 0.1690 / 0.2035 / 0.1723 | extracted core | met |
-| cmp_error_mismatch (% of unit) | at most 0.5 | 0.1220 to 0.1833 | extracted core | met |
-| fund_ratio (dB) | at least 2.51, at most 3.51 | 2.872, 2.961 / 2.860, 2.917 / 2.857, 2.953 | extracted core | met |
-| image (dBc) | at most -40 | -53.71, -62.70 / -58.28, -57.80 / -56.00, -57.32 | extracted core | met |
-| power (mW) | at most 58 | 44.70 | extracted core | met |
-| main_typical (dB) | at most 0.5 | 0.4908 | extracted core | met |
-| main_corners (dB) | at most 1 | 0.4908 / 0.1968 / 0.6737 | extracted core | met |
+| cmp_error (% of unit) | at most 0.5 | 0.1695 / 0.1423 / 0.1124 | extracted core | met |
+| cmp_error_mismatch (% of unit) | at most 0.5 | 0.05761 to 0.1858 | extracted core | met |
+| fund_ratio (dB) | at least 2.51, at most 3.51 | 2.855, 2.942 (code 12) / 2.864, 2.934 (code 23) / 2.830, 2.948 (code 4) | extracted core | met |
+| image (dBc) | at most -40 | -58.00, -60.83 (code 12) / -59.29, -59.20 (code 23) / -51.16, -56.86 (code 4) | extracted core | met |
+| power (mW) | at most 58 | 45.09 (code 12) | extracted core | met |
+| main_typical (dB) | at most 0.5 | 0.5288 | extracted core | missed, in signoff/pending |
+| main_corners (dB) | at most 1 | 0.5288 / 0.1968 / 0.6651 | extracted core | met |
 | startup (us) | at most 5 | 2.773 / 3.759 / 2.293 | schematic | met |
 | ref_stability (deg) | at least 45 | 64.83 / 60.22 / 69.23 | schematic | met |
-| model_agreement (dB) | at most 0.3 | 0.01854 / 0.01541 / 0.03753 | model | met |
-| im3 (dBc) | at most -50 | -57.10 / -57.06 / -57.11 | model | met (stretch) |
-| image_mismatch (dBc) | at most -45 | -55.87 / -54.92 / -56.87 | model | met (stretch) |
+| model_agreement (dB) | at most 0.3 | 0.01102 / 0.04571 / 0.07698 | model | met |
+| im3 (dBc) | at most -50 | -57.10 / -57.06 / -57.12 | model | met (stretch) |
+| image_mismatch (dBc) | at most -45 | -55.81 / -54.66 / -57.23 | model | met (stretch) |
 | logic_bench | at most 0 | 0 | Icarus | met |
 | logic_reset | at most 0 | 0 | Icarus | met |
 | flow_violations | at most 0 | 0 | routed logic | met |
 | flow_setup_slack (ns) | at least 0 | 0.1032 | routed logic | met |
 | flow_hold_slack (ns) | at least 0 | 0.09740 | routed logic | met |
-| image_wanted (dB) | at most 1 | 0.3587, 0.1331 / 0.2185, 0.05338 / 0.4137, 0.1770 | extracted core | met |
+| image_wanted (dB) | at most 1 | 0.3267, 0.09407 (code 12) / 0.1076, 0.08542 (code 23) / 0.5184, 0.1916 (code 4) | extracted core | met |
 | whole_done | at least 1 | 1 / 1 / 1 | extracted core | met |
 | whole_sat | at most 0 | 0 / 0 / 0 | extracted core | met |
 | clock_quarter (ps) | at most 5 | 0.0008043 to 0.003444 / 0.001091 to 0.01313 / 0.0004685 to 0.002406 | schematic | met |
@@ -84,10 +87,15 @@ ended the same way and printed every figure of the table unchanged.
 | decoder_setup (ps) | at least 0 | 4683 to 4983 / 4706 to 5005 / 4671 to 4971 | schematic | met |
 | span_margin (LSB) | at least 0.5 | 9.325 to 15.11 / 2.107 to 12.30 / 1.906 to 6.930 | extracted core | met |
 | supply (V) | at most 1.98 | 1.800 / 1.620 / 1.980 | extracted core | met |
-| cmp_high (% of unit) | at most 0.5 | 0.1034 / 0.1498 / 0.1080 | extracted core | met |
-| s_max (V) | at most 1.4 | 1.365 / 1.211 / 1.326 | extracted core | met |
+| cmp_high (% of unit) | at most 0.5 | 0.1048 / 0.1525 / 0.1019 | extracted core | met |
+| s_max (V) | at most 1.4 | 1.121 / 1.037 / 1.176 | extracted core | met |
+| s_trip (V) | at most 0.4 | 0.2290 / 0.2275 / 0.2111 | extracted core | met |
+| cmp_s_max (V) | at most 1.4 | 1.093 / 1.016 / 1.176 | extracted core | met |
+| cmp_s_trip (V) | at most 0.4 | 0.1797 / 0.1903 / 0.1745 | extracted core | met |
+| cmp_high_s_max (V) | at most 1.4 | 1.130 / 1.056 / 1.203 | extracted core | met |
+| cmp_high_s_trip (V) | at most 0.4 | 0.2351 / 0.2485 / 0.2102 | extracted core | met |
 | model_image (dBc) | at most -40 | -67.98 / -71.15 / -66.62 | model | met |
-| core_range_ratio | at least 3.92, at most 4.08 | 4.005 / 4.000 / 4.014 | extracted core alone | met |
+| core_range_ratio | at least 3.92, at most 4.08 | 4.005 / 4.000 / 4.013 | extracted core alone | met |
 
 The rows from image_wanted down are the project's own, judged like the locked
 rows, and core_range_ratio is the drawn core's own row, judged in its analog
@@ -95,10 +103,19 @@ configuration on the core alone with its cascode bias generator. im3 and
 image_mismatch are stretch rows, printed and not gating. The supply figure
 is given to the millivolt, the solver's tolerance, and at ff_hot it equals
 the 1.98 V rating, because every device that sits across VDD sees the whole
-supply. In the same run the cmp_high bench printed S reaching 1.416 V at tt
-and 1.512 V at ff_hot in the high range during its trials, above the 1.4 V
-compliance of IREF_EXT; the s_max row bounds S during the trim bench's
-searches only, where it stays at or below 1.365 V. The datasheet (doc/datasheet.rst) gives every figure with its
+supply. The s_max rows bound the sense node S at 1.4 V, the compliance of
+IREF_EXT, and the s_trip rows bound how far S strays from the comparator's
+trip level, through every step of the trim bench's search and of the
+comparator benches' trials, where IREF_EXT comes from a PMOS cascode mirror
+whose compliance ends at 1.4 V.
+
+main_typical is a genuine miss, not the solver's: the whole bench read
+0.4908 dB at tt on revision 6a8dd4b and 0.5288 dB here, at the same trim
+code and bias, and at tighter tolerances both comparators read 0.513 dB
+(section 2.8 of the design failures). The RF path loses about 0.43 dB
+against the static full scale, which leaves no margin at tt.
+
+The datasheet (doc/datasheet.rst) gives every figure with its
 source, the spread before trim, the mismatch statistics, the power split and
 the model's long records.
 
@@ -151,33 +168,51 @@ and the `flow` bench reports its violations and worst slacks.
 
 ## Simulation time
 
-The table gives each bench's runs in the sign-off of revision 790d583, eight
-at a time on eight cores, with each run's elapsed time taken as its CPU time,
-beside the plan's budget. Elapsed time on a fully loaded machine overstates
-the CPU time; the whole `.ci/run` took 69 minutes and 482 CPU minutes of user
-time. The second sign-off, on revision 58a6501, took 64 minutes, 467 CPU
-minutes of user time and 465 minutes by its runs' elapsed times, with its
-slowest run, an image run, at 17.6 minutes. Both are over the plan's 200 CPU
-minutes, and the first run's slowest run was over the plan's 20 minutes, so
-ci_time stands in signoff/pending.
+`.ci/run` lets no more sign-off runs share the machine than its free memory
+holds with 2 GB to spare, counting each run at 2.9 GB, above the largest
+peak that any run prints (2,732 MB, the whole bench). On this machine of 8
+cores and 23.5 GB that is seven runs at once. The sign-off of revision
+df436b8 took 78 minutes, 509 CPU minutes of user time and 511 minutes by its
+runs' elapsed times, with at most 18.9 GB of memory in use. That is over the
+plan's 200 CPU minutes, and two image runs are over its 20 minutes a run, so
+ci_time stands in signoff/pending. The table gives each bench's runs in that
+sign-off by their elapsed times, with the peak program size that ngspice's
+`rusage` printed in each run. It is written by
+`python3 -m ashmap.runtime build/signoff/ashmapbias/spec`.
 
-| Bench | Runs | Slowest run (min) | All runs (min) | Plan (min) |
-|---|---|---|---|---|
-| cmp, cmp_high | 33 and 3 | 4.6 | 126.4 | 21 |
-| image | 6 | 21.0 | 112.8 | 57 |
-| fund | 6 | 12.8 | 74.2 | 24 |
-| whole | 3 | 19.2 | 53.0 | 30 |
-| ratio | 93 | 0.7 | 38.6 | 12 |
-| model, model_hold | 3 and 3 | 12.1 | 38.8 | 9 |
-| power | 1 | 18.1 | 18.1 | 7 |
-| trim, drift | 3 each | 4.8 | 19.0 | 12 |
-| clocks | 9 | 1.8 | 13.1 | 3 (with startup, refloop and supply) |
-| supply | 3 | 2.9 | 8.0 | |
-| flow, logic | 1 each | 6.2 | 6.6 | 8 |
-| startup, refloop | 6 | 0.2 | 0.7 | |
-| planted faults of the transmit DAC | 3 | | 2.3 (138 s elapsed) | 11 (with builds and tests) |
-| drawn core: DRC, LVS, extraction, core bench, layout fault | 1 configuration | | about 2.5 | 6 |
-| total | | | 514 | 200 |
+| Bench | Runs | All runs (min) | Slowest run (min) | Peak memory a run (MB) | Plan (min) |
+|---|---|---|---|---|---|
+| cmp | 33 | 120.4 | 4.5 | 695 | 21 (with cmp_high) |
+| image | 6 | 114.5 | 22.2 | 2612 | 57 |
+| fund | 6 | 72.5 | 15.6 | 2612 | 24 |
+| whole | 3 | 49.5 | 16.9 | 2732 | 30 |
+| model | 3 | 47.0 | 18.3 | 2612 | 9 (with model_hold) |
+| ratio | 93 | 29.2 | 0.5 | 631 | 12 |
+| power | 1 | 14.6 | 14.6 | 2612 | 7 |
+| clocks | 9 | 13.5 | 1.6 | 275 | 3 (with startup, refloop and supply) |
+| trim | 3 | 13.1 | 4.6 | 890 | 12 (with drift) |
+| cmp_high | 3 | 12.1 | 4.3 | 695 | |
+| supply | 3 | 8.6 | 3.0 | 631 | |
+| flow | 1 | 6.1 | 6.1 | not printed | 8 (with logic) |
+| model_hold | 3 | 5.0 | 1.7 | 274 | |
+| drift | 3 | 3.8 | 1.6 | 631 | |
+| startup | 3 | 0.5 | 0.2 | 92 | |
+| logic | 1 | 0.3 | 0.3 | not printed | |
+| refloop | 3 | 0.1 | 0.0 | 105 | |
+| drawn core: DRC, LVS, extraction, core bench, layout fault | 1 configuration | 1.0 (62 s elapsed) | | 497 | 6 |
+| planted faults of the transmit DAC | 3 | 3.4 (203 s elapsed) | | | 11 (with builds and tests) |
+| total | | 515 | | | 200 |
+
+Each RF run holds 2.6 to 2.7 GB, because the kit's models expand the 3,417
+MOS devices of an RF deck to about 571,000 lines, and its time goes mostly
+to device evaluation, of which the cell logic holds about 2,700 devices.
+Seven RF runs at once also run about 15 % slower each than one alone (an
+image run at tt took 17.4 minutes in the sign-off against 16 alone). The
+image runs at ss_cold (22.2 minutes) and ff_hot (20.7 minutes) are over the
+plan's 20 minutes for a run. Against revision 6a8dd4b (about 405 CPU
+minutes), the RF benches' own trim search and the comparator's clamps and
+IREF_EXT mirror added about 100 CPU minutes. Section 2.11 of the design
+failures records what was measured to cut the time and what was kept.
 
 ## Commands
 
