@@ -36,13 +36,13 @@ quarter-period offset does not depend on where CLK_D's edges fall.
 ## Results
 
 The table comes from one whole sign-off, run by `bash .ci/run` on a clean
-clone of revision df436b8 with an empty HOME. ashmap_core ended in `SIGNOFF
+clone of revision 8eeda8a with an empty HOME. ashmap_core ended in `SIGNOFF
 PASS` (DRC, LVS, extraction, the core's own row and the layout fault).
-ashmapbias met 36 of the 37 rows of its spec check, its lock and its three
-planted faults, and missed main_typical at tt by 0.029 dB, so it ended in
-`SIGNOFF FAIL` then; main_typical now stands in signoff/pending with that
-figure, and later commits changed no bench or circuit, so the same run now
-ends in `SIGNOFF OPEN`. Every bench that holds ashmap_core simulates its
+ashmapbias ended in `SIGNOFF OPEN`: it met 36 of the 37 rows of its spec
+check, its lock and its three planted faults, and missed main_typical at tt
+by 0.029 dB, which stands in signoff/pending with its figure. An earlier
+run of the same decks on revision df436b8 printed every figure of the table
+unchanged. Every bench that holds ashmap_core simulates its
 extracted layout (capacitance only) with every other block from its
 schematic; the clocks, start-up and reference-loop benches hold no part of
 the core. Each cell gives tt, ss_cold and ff_hot in that order. Where a row
@@ -171,48 +171,50 @@ and the `flow` bench reports its violations and worst slacks.
 `.ci/run` lets no more sign-off runs share the machine than its free memory
 holds with 2 GB to spare, counting each run at 2.9 GB, above the largest
 peak that any run prints (2,732 MB, the whole bench). On this machine of 8
-cores and 23.5 GB that is seven runs at once. The sign-off of revision
-df436b8 took 78 minutes, 509 CPU minutes of user time and 511 minutes by its
-runs' elapsed times, with at most 18.9 GB of memory in use. That is over the
-plan's 200 CPU minutes, and two image runs are over its 20 minutes a run, so
-ci_time stands in signoff/pending. The table gives each bench's runs in that
-sign-off by their elapsed times, with the peak program size that ngspice's
+cores and 23.5 GB that is seven runs at once. The whole `.ci/run` of
+revision 8eeda8a took 53 minutes; its sign-off of ashmapbias took 51
+minutes, 341 CPU minutes of user time and 340 minutes by its runs' elapsed
+times, with at most 18.9 GB of memory in use and no run over 15.5 minutes.
+That is over the plan's 200 CPU minutes, so ci_time stands in
+signoff/pending. An earlier run of the same decks (revision df436b8) took 78
+minutes and 509 CPU minutes, with its image runs at up to 22.2 minutes; the
+difference was not traced. The table gives each bench's runs in the run of
+8eeda8a by their elapsed times, with the peak program size that ngspice's
 `rusage` printed in each run. It is written by
 `python3 -m ashmap.runtime build/signoff/ashmapbias/spec`.
 
 | Bench | Runs | All runs (min) | Slowest run (min) | Peak memory a run (MB) | Plan (min) |
 |---|---|---|---|---|---|
-| cmp | 33 | 120.4 | 4.5 | 695 | 21 (with cmp_high) |
-| image | 6 | 114.5 | 22.2 | 2612 | 57 |
-| fund | 6 | 72.5 | 15.6 | 2612 | 24 |
-| whole | 3 | 49.5 | 16.9 | 2732 | 30 |
-| model | 3 | 47.0 | 18.3 | 2612 | 9 (with model_hold) |
-| ratio | 93 | 29.2 | 0.5 | 631 | 12 |
-| power | 1 | 14.6 | 14.6 | 2612 | 7 |
-| clocks | 9 | 13.5 | 1.6 | 275 | 3 (with startup, refloop and supply) |
-| trim | 3 | 13.1 | 4.6 | 890 | 12 (with drift) |
-| cmp_high | 3 | 12.1 | 4.3 | 695 | |
-| supply | 3 | 8.6 | 3.0 | 631 | |
-| flow | 1 | 6.1 | 6.1 | not printed | 8 (with logic) |
-| model_hold | 3 | 5.0 | 1.7 | 274 | |
-| drift | 3 | 3.8 | 1.6 | 631 | |
-| startup | 3 | 0.5 | 0.2 | 92 | |
-| logic | 1 | 0.3 | 0.3 | not printed | |
+| image | 6 | 80.4 | 15.5 | 2612 | 57 |
+| cmp | 33 | 75.3 | 2.7 | 695 | 21 (with cmp_high) |
+| fund | 6 | 53.7 | 11.5 | 2612 | 24 |
+| whole | 3 | 34.0 | 12.0 | 2732 | 30 |
+| model | 3 | 32.6 | 12.7 | 2612 | 9 (with model_hold) |
+| ratio | 93 | 16.7 | 0.3 | 631 | 12 |
+| power | 1 | 9.9 | 9.9 | 2612 | 7 |
+| cmp_high | 3 | 8.4 | 3.0 | 694 | |
+| trim | 3 | 8.2 | 2.9 | 890 | 12 (with drift) |
+| clocks | 9 | 6.4 | 0.8 | 275 | 3 (with startup, refloop and supply) |
+| supply | 3 | 5.2 | 1.9 | 676 | |
+| flow | 1 | 4.0 | 4.0 | not printed | 8 (with logic) |
+| model_hold | 3 | 2.9 | 1.1 | 274 | |
+| drift | 3 | 2.2 | 0.9 | 631 | |
+| startup | 3 | 0.3 | 0.1 | 92 | |
+| logic | 1 | 0.2 | 0.2 | not printed | |
 | refloop | 3 | 0.1 | 0.0 | 105 | |
-| drawn core: DRC, LVS, extraction, core bench, layout fault | 1 configuration | 1.0 (62 s elapsed) | | 497 | 6 |
-| planted faults of the transmit DAC | 3 | 3.4 (203 s elapsed) | | | 11 (with builds and tests) |
-| total | | 515 | | | 200 |
+| drawn core: DRC, LVS, extraction, core bench, layout fault | 1 configuration | 1.4 (46 s elapsed) | | 497 | 6 |
+| planted faults of the transmit DAC | 3 | 1.5 (91 s elapsed) | | | 11 (with builds and tests) |
+| total | | 343 | | | 200 |
 
 Each RF run holds 2.6 to 2.7 GB, because the kit's models expand the 3,417
 MOS devices of an RF deck to about 571,000 lines, and its time goes mostly
-to device evaluation, of which the cell logic holds about 2,700 devices.
-Seven RF runs at once also run about 15 % slower each than one alone (an
-image run at tt took 17.4 minutes in the sign-off against 16 alone). The
-image runs at ss_cold (22.2 minutes) and ff_hot (20.7 minutes) are over the
-plan's 20 minutes for a run. Against revision 6a8dd4b (about 405 CPU
-minutes), the RF benches' own trim search and the comparator's clamps and
-IREF_EXT mirror added about 100 CPU minutes. Section 2.11 of the design
-failures records what was measured to cut the time and what was kept.
+to device evaluation, of which the cell logic holds about 2,700 devices. An
+RF run's trim search by operating points takes about a third of it (190 s
+of an ff_hot fund run's 571 s of analysis). The sign-off is about 60 CPU
+minutes lighter than the 405 that revision 6a8dd4b took, though the RF
+benches now search their own trim code and the comparator carries its
+clamps. Section 2.11 of the design failures
+records what was measured to cut the time and what was kept.
 
 ## Commands
 
