@@ -13,7 +13,7 @@ NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout logic flow test clean stimulus bench-% crossed-% design-% model-records datasheet
+.PHONY: all netlists layout logic flow test clean stimulus bench-% crossed-% design-% model-records model-compare datasheet
 
 all: netlists layout logic
 
@@ -132,8 +132,20 @@ MODEL_RUN ?= build/signoff/ashmapbias/spec/model/tt
 model-records:
 	$(PYTHON) -m ashmap.sweeps $(MODEL_RUN) build/model/records.json
 
+# The model against the transistors at the image bench's tone, at tt in both
+# ranges: the image bench at reltol 1e-4 (ashmapbias_compare.toml, about 50
+# CPU minutes) and the model bench run one after the other, and the
+# comparison is recorded for the datasheet, met or not, in
+# build/model/compare.json.
+COMPARE_OUT ?= build/signoff/compare
+model-compare: all
+	signoff sim signoff/design/ashmapbias_compare.toml image --corner tt --at range=0,1 -j 2 --out $(COMPARE_OUT)
+	signoff sim $(CONFIG) model --corner tt --out $(COMPARE_OUT)-model
+	$(PYTHON) -m ashmap.compare $(COMPARE_OUT)/spec/image $(COMPARE_OUT)-model/spec/model/tt build/model/compare.json
+
 datasheet:
 	@test -n "$(REVISION)" || { echo "give REVISION, the revision of the sign-off run"; exit 1; }
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null \
 	    || { echo "the datasheet's plots need matplotlib: $(PYTHON) -m pip install matplotlib"; exit 1; }
-	$(PYTHON) -m ashmap.datasheet --sweeps build/model/records.json --revision $(REVISION)
+	$(PYTHON) -m ashmap.datasheet --sweeps build/model/records.json --revision $(REVISION) \
+	    $(if $(wildcard build/model/compare.json),--compare build/model/compare.json)

@@ -258,7 +258,8 @@ def plots(run, sweeps, folder):
 # ------------------------------------------------------------------------------
 # Document
 # ------------------------------------------------------------------------------
-def write(run, core_run, sweeps_path, revision, output, records_run="the same sign-off at tt"):
+def write(run, core_run, sweeps_path, revision, output, records_run="the same sign-off at tt", compare_path=None,
+          compare_run="make model-compare on the same revision"):
     rows = rows_of(ROOT / "signoff/ashmapbias.limits.toml", ROOT / "signoff/ashmapbias.toml")
     core_rows = rows_of(ROOT / "signoff/ashmap_core.limits.toml")
     values = values_of(Path(run) / "spec/values.csv")
@@ -269,6 +270,7 @@ def write(run, core_run, sweeps_path, revision, output, records_run="the same si
         if found:
             sources[bench] = found
     sweeps = json.loads(Path(sweeps_path).read_text()) if sweeps_path else None
+    compared = json.loads(Path(compare_path).read_text()) if compare_path else None
     template = (ROOT / "doc/datasheet.in.rst").read_text()
 
     results = results_table(rows, values, sources)
@@ -339,13 +341,16 @@ def write(run, core_run, sweeps_path, revision, output, records_run="the same si
     model_runs = printed(run, "model")
     for corner in CORNERS:
         figures = model_runs.get(corner, {})
-        model_lines.append([corner] + [number(figures[name][-1]) if name in figures else ""
-                                       for name in ("iu_ua", "unit_sigma_pct", "tau_ps", "leg_share_pct",
-                                                    "tau_leg_ps", "data_split_ps", "orthogonal_ma",
-                                                    "transistor_orthogonal_ma", "image_dbc")])
-    model_table = table(["Corner", "Unit (uA)", "Unit sigma (%)", "Switch tau (ps)", "Leg share (%)",
-                         "Leg tau (ps)", "Data split (ps)", "Fundamental, model (mA)",
-                         "Fundamental, transistors (mA)", "Image, no mismatch (dBc)"], model_lines)
+        for rng in (0, 1):
+            names = [f"trim_code_range{rng}", f"iu_ua_range{rng}"]
+            names += [f"{word}_{name}_range{rng}" for word in "ab" for name in ("tau_ps", "leg_share_pct", "tau_leg_ps")]
+            names += [f"g_out_us_range{rng}", f"c_out_ff_range{rng}"]
+            names += [f"orthogonal_ma_range{rng}", f"transistor_orthogonal_ma_range{rng}", f"fund_err_db_range{rng}"]
+            model_lines.append([corner, "low" if rng == 0 else "high"]
+                               + [number(figures[name][-1]) if name in figures else "" for name in names])
+    model_table = table(["Corner", "Range", "Trim code", "Unit (uA)", "A: switch tau (ps)", "A: leg share (%)",
+                         "A: leg tau (ps)", "B: switch tau (ps)", "B: leg share (%)", "B: leg tau (ps)",
+                         "Output G (uS)", "Output C (fF)", "Fundamental, model (mA)", "Fundamental, transistors (mA)", "Error (dB)"], model_lines)
     if sweeps:
         draws = sweeps["image_draws_dbc"]
         static = sweeps["static"]["draws"]
@@ -360,11 +365,28 @@ def write(run, core_run, sweeps_path, revision, output, records_run="the same si
     else:
         long_text = "The long model records were not made for this datasheet.\n"
 
+    if compared:
+        lines = []
+        for rng in (0, 1):
+            entry = compared[f"range_{rng}"]
+            lines.append(["low" if rng == 0 else "high", f"{entry['code']:.0f}",
+                          number(entry["transistors"]["image_dbc"]), number(entry["model"]["image_dbc"]),
+                          number(entry["image_diff_db"]), number(entry["transistors"]["wanted_ma"]),
+                          number(entry["model"]["wanted_ma"]), number(entry["wanted_diff_db"]),
+                          "met" if entry["met"] else "missed"])
+        compare_table = (f"The comparison below comes from {compare_run}.\n\n"
+                         + table(["Range", "Trim code", "Image, transistors (dBc)", "Image, model (dBc)",
+                                  "Difference (dB)", "Wanted, transistors (mA)", "Wanted, model (mA)",
+                                  "Difference (dB)", "Within 3 dB and 0.1 dB"], lines))
+    else:
+        compare_table = "The comparison with the image bench was not made for this datasheet.\n"
+
     written = plots(run, sweeps, Path(output).parent)
     text = template.format(revision=revision, results=results, rf_codes_table=rf_codes_table,
                            spread_table=spread_table, codes_table=codes_table,
                            mismatch_table=mismatch_table, power_table=power_table, startup_table=startup_table, model_table=model_table,
-                           long_text=long_text, records_run=records_run)
+                           long_text=long_text, records_run=records_run,
+                           compare_table=compare_table)
     header = (".. Written by python3 -m ashmap.datasheet (make datasheet) from the sign-off run of revision "
               f"{revision}; edit doc/datasheet.in.rst or that module, not this file.\n\n")
     Path(output).write_text(header + text)
@@ -385,13 +407,17 @@ def main(argv=None):
     parser.add_argument("--run", type=Path, default=ROOT / "build/signoff/ashmapbias")
     parser.add_argument("--core-run", type=Path, default=ROOT / "build/signoff/ashmap_core")
     parser.add_argument("--sweeps", type=Path)
+    parser.add_argument("--compare", type=Path, help="the model's comparison with the image bench (make model-compare)")
+    parser.add_argument("--compare-run", default="make model-compare on the same revision",
+                        help="words naming the runs that the comparison took")
     parser.add_argument("--revision", required=True)
     parser.add_argument("--output", type=Path, default=ROOT / "doc/datasheet.rst")
     parser.add_argument("--records-run", default="the same sign-off at tt",
                         help="words naming the model run whose parameters the long records took")
     args = parser.parse_args(argv)
     try:
-        write(args.run, args.core_run, args.sweeps, args.revision, args.output, args.records_run)
+        write(args.run, args.core_run, args.sweeps, args.revision, args.output, args.records_run, args.compare,
+              args.compare_run)
     except (DatasheetError, OSError, KeyError) as error:
         print(f"ashmap.datasheet: {error}", file=sys.stderr)
         return 1

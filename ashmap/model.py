@@ -16,17 +16,28 @@ from .lo import FLO, TLO
 from .records import RecordError, read_columns, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["model/ashmap_half.sv", "model/ashmap_word.sv", "model/ashmap_lo.sv", "model/ashmap_model.sv",
-           "rtl/ashmap_decoder.sv"]
+SOURCES = ["model/ashmap_half.sv", "model/ashmap_word.sv", "model/ashmap_lo.sv", "model/ashmap_response.sv",
+           "model/ashmap_load.sv", "model/ashmap_model.sv", "rtl/ashmap_decoder.sv"]
 
 # ------------------------------------------------------------------------------
 # Timing of the model's runs
 # ------------------------------------------------------------------------------
 # The model holds its LO until LO_START, as the image deck does, so that the
 # records are measured by the functions of ashmap.post. The transistor decks
-# start their LO at 30 ns (fund) and 20 ns (timing).
+# start their LO at 10 ns (orthogonal) and 20 ns (timing); the edges deck
+# makes word A's LO edges at 10 and 14 ns and word B's at 18 and 22 ns. The
+# model is judged at the orthogonal code 4 to 8 LO periods after the LO
+# starts, in its own run and in the transistors'.
 LO_START = 0.1e-6
 TIMING_START = 20e-9
+ORTHOGONAL_START = 10e-9
+ORTHOGONAL_WINDOW = (4, 8)
+EDGE_SOURCES = {"a": 10e-9, "b": 18e-9}
+EDGE_HOLD = 4e-9
+EDGE_SPAN = 3e-9
+RANGES = (0, 1)
+# The balun's resistance in each range, as the top-level benches load the pins
+LOAD = {0: 50.0, 1: 12.0}
 NS = 1e-9
 STEP_PS = 2.0
 MISMATCH_STEP_PS = 4.0
@@ -160,98 +171,139 @@ def gate_timing(record, start=TIMING_START):
     return result
 
 
-def word_a_edges(times, values, unit, start=LO_START, periods=(25, 26, 27)):
-    """Fit of the array's two-pole response to word A's edges, read where
-    word A alone steers current, at the diagonal code (62, 0) once settled.
+def step_response(psi, tau, tau_leg, share):
+    """Fraction of a step that the pins carry psi after the step starts."""
+    if psi < 0:
+        return 0.0
+    return 1.0 - (1.0 - share) * math.exp(-psi / tau) - share * math.exp(-psi / tau_leg)
 
-    In steady state each pole follows the LO's square wave, so a time psi
-    after an edge it stands at 1 - (1 + c) exp(-psi/tau) of its swing, with
-    c = tanh(T/(4 tau)) its level at the end of the half period. The swing is
-    the word's 62 units at the operating point's unit current. For every pair
-    of time constants the mid level and the slow share come from least
-    squares and the steps' start from their measured middles, and the pair
-    with the least error is kept.
-    """
-    half_period = TLO / 2
-    swing = 62 * unit
-    step = 2e-12
+
+def isolated_edges(times, values, source, hold=EDGE_HOLD, span=EDGE_SPAN, step=2e-12):
+    """A word's two isolated LO edges in the edges deck's record: the LO
+    falls at source and rises hold later. Each edge is given as its offsets
+    from the LO source edge and its shape, the pin current less the static
+    level before the edge, over the step between the static levels before
+    and after it. The levels are read over the last nanosecond of each hold,
+    where the LO has been still for 5 ns, so the swing is the cell's static
+    current and nothing is fitted to it."""
     edges = []
-    for period in periods:
-        for rising, phase in ((False, 0.0), (True, 0.5)):
-            source = start + (period + phase) * TLO
-            offsets = [k * step for k in range(int(half_period / step))]
-            shape = [fourier._interpolate(times, values, source + theta) for theta in offsets]
-            level = 0.5 * (fourier._interpolate(times, values, source - 10e-12)
-                           + fourier._interpolate(times, values, source + half_period - 10e-12))
-            found = [t for t, _ in crossings(offsets, [value - level for value in shape])]
-            if not found or abs(shape[-1] - shape[0]) < 0.5 * swing:
-                raise RecordError(f"word A's edge at {source:.4g} s has no clean middle")
-            edges.append((1.0 if rising else -1.0, offsets, shape, found[0]))
+    for rising, at in ((False, source), (True, source + hold)):
+        before = fourier.mean(times, values, at - 1e-9, at - 50e-12)
+        after = fourier.mean(times, values, at + hold - 1e-9, at + hold - 50e-12)
+        swing = after - before
+        if abs(swing) < 1e-6:
+            raise RecordError(f"the LO edge at {at:.4g} s moves the pin current by {swing:.3g} A only")
+        offsets = [-0.2e-9 + k * step for k in range(int((span + 0.2e-9) / step))]
+        shape = [(fourier._interpolate(times, values, at + theta) - before) / swing for theta in offsets]
+        found = [t for t, _ in crossings(offsets, [value - 0.5 for value in shape])]
+        if not found:
+            raise RecordError(f"the LO edge at {at:.4g} s has no middle")
+        edges.append((rising, offsets, shape, found[0], abs(swing) / 2))
+    return edges
 
-    def basis(psi, tau):
-        end = math.tanh(half_period / (2 * tau))
-        return 1.0 - (1.0 + end) * math.exp(-psi / tau)
 
-    best = None
-    for k in range(20):
-        tau = 5e-12 * 1.25 ** k
-        for m in range(16):
-            tau_leg = tau * 1.3 ** (m + 1)
-            if tau_leg > half_period:
-                break
-            lead, share = 0.7 * tau, 0.0
-            for _ in range(6):
-                sums = [0.0] * 5
-                for polarity, offsets, shape, middle_at in edges:
-                    begin = middle_at - lead
-                    for theta, value in zip(offsets, shape):
-                        psi, sign = (theta - begin, polarity) if theta >= begin else (theta - begin + half_period,
-                                                                                      -polarity)
-                        fast, slow = basis(psi, tau), basis(psi, tau_leg)
-                        x, y = sign * swing * (slow - fast), value - sign * swing * fast
-                        sums = [sums[0] + 1, sums[1] + x, sums[2] + x * x, sums[3] + y, sums[4] + x * y]
-                count, sx, sxx, sy, sxy = sums
-                spread = count * sxx - sx * sx
-                share = min(max((count * sxy - sx * sy) / spread, 0.0), 1.0) if spread > 0 else 0.0
-                level = (sy - share * sx) / count
+def word_edges(times, values, source, hold=EDGE_HOLD):
+    """Fit of one word's edge response to its isolated edges.
 
-                # middle of the fitted step, where it crosses the mid level
-                low, high = 0.0, half_period
-                for _ in range(50):
-                    mid = 0.5 * (low + high)
-                    if (1 - share) * basis(mid, tau) + share * basis(mid, tau_leg) < 0:
-                        low = mid
-                    else:
-                        high = mid
-                lead = 0.5 * (low + high)
-            error = 0.0
-            for polarity, offsets, shape, middle_at in edges:
-                begin = middle_at - lead
+    The shape runs from 0 before the edge to 1 at the static level after it,
+    so the fit has no level or swing of its own: only the two time constants,
+    the slow share and the start of each edge. For every pair of time
+    constants the share comes from least squares and each edge's start from
+    its measured middle, and the pair with the least error is kept.
+    """
+    edges = isolated_edges(times, values, source, hold)
+
+    def evaluate(tau, tau_leg):
+        leads, share = [0.7 * tau, 0.7 * tau], 0.0
+        for _ in range(5):
+            sxx = sxy = 0.0
+            for (rising, offsets, shape, middle, _), lead in zip(edges, leads):
+                begin = middle - lead
                 for theta, value in zip(offsets, shape):
-                    psi, sign = (theta - begin, polarity) if theta >= begin else (theta - begin + half_period,
-                                                                                  -polarity)
-                    fitted = level + sign * swing * ((1 - share) * basis(psi, tau) + share * basis(psi, tau_leg))
-                    error += (value - fitted) ** 2
-            if best is None or error < best[0]:
-                best = (error, tau, tau_leg, share, lead)
+                    psi = theta - begin
+                    if psi < 0:
+                        continue
+                    fast, slow = math.exp(-psi / tau), math.exp(-psi / tau_leg)
+                    x, y = fast - slow, value - (1.0 - fast)
+                    sxx, sxy = sxx + x * x, sxy + x * y
+            share = min(max(sxy / sxx, 0.0), 1.0) if sxx > 0 else 0.0
+            low, high = 0.0, EDGE_SPAN
+            for _ in range(50):
+                mid = 0.5 * (low + high)
+                if step_response(mid, tau, tau_leg, share) < 0.5:
+                    low = mid
+                else:
+                    high = mid
+            leads = [0.5 * (low + high)] * 2
+        error = count = 0
+        for (rising, offsets, shape, middle, _), lead in zip(edges, leads):
+            begin = middle - lead
+            for theta, value in zip(offsets, shape):
+                error += (value - step_response(theta - begin, tau, tau_leg, share)) ** 2
+                count += 1
+        return error, tau, tau_leg, share, leads, count
 
+    # A coarse grid of the two time constants, then a finer search about the
+    # best pair, the slow one always at least 1.1 times the fast one
+    best = None
+    for k in range(24):
+        tau = 4e-12 * 1.22 ** k
+        for m in range(20):
+            tau_leg = tau * 1.3 ** (m + 1)
+            if tau_leg > hold / 5:
+                break
+            found = evaluate(tau, tau_leg)
+            if best is None or found[0] < best[0]:
+                best = found
     if best is None:
-        raise RecordError("no fit of word A's edges")
-    _, tau, tau_leg, share, lead = best
-    result = {"tau": tau, "tau_leg": tau_leg, "leg_share": share}
-    for rising in (True, False):
-        begins = [middle_at - lead for polarity, _, _, middle_at in edges if (polarity > 0) == rising]
-        result[f"a_{'rise' if rising else 'fall'}"] = sum(begins) / len(begins)
+        raise RecordError("no fit of the word's edges")
+    for factor in (1.1, 1.03, 1.01):
+        moved = True
+        while moved:
+            moved = False
+            for scale_fast, scale_slow in ((factor, 1), (1 / factor, 1), (1, factor), (1, 1 / factor)):
+                tau, tau_leg = best[1] * scale_fast, best[2] * scale_slow
+                if tau_leg < 1.1 * tau or tau_leg > hold / 5:
+                    continue
+                found = evaluate(tau, tau_leg)
+                if found[0] < best[0]:
+                    best, moved = found, True
+    error, tau, tau_leg, share, leads, count = best
+    result = {"tau": tau, "tau_leg": tau_leg, "leg_share": share, "fit_rms": math.sqrt(error / count),
+              "static": sum(edge[4] for edge in edges) / len(edges)}
+    for (rising, _, _, middle, _), lead in zip(edges, leads):
+        result["rise" if rising else "fall"] = middle - lead
     return result
 
 
-def run_block_decks(work):
-    """Runs the block decks at the corner, leaving their logs and records.
-    The fund bench searches its trim code first, and the unit current is
-    read at that code with the half LSB, as the fund bench runs."""
+def folder_of(work, rng):
+    folder = work / f"range_{rng}"
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def run_block_decks(work, ranges=RANGES):
+    """Runs the decks at the corner, leaving their logs and records.
+
+    In each range the search deck finds the trim code by the SAR's rule on
+    operating points of the current chain, the array and the comparator, as
+    the RF benches do on the whole top level. The transistors' orthogonal
+    deck then runs the orthogonal code over its own window at that code with
+    the half LSB, and the model is judged against it. The block decks run at
+    the same code: the unit current by an operating point of the static
+    array, its output admittance at the pins by a small-signal run, and the
+    isolated LO edges of one cell of each word. The unit sources' mismatch
+    and the gates' timing are read once at the corner.
+    """
     decks = ROOT / "benches/model"
-    code = printed(run_deck(ROOT / "benches/fund.sp", work, "fund"), "trim_code")
-    run_deck(decks / "unit.sp", work, "unit", f".param code = {code:.0f}\n.param half = 1")
+    for rng in ranges:
+        folder = folder_of(work, rng)
+        code = printed(run_deck(decks / "search.sp", folder, "search", f".param range = {rng}"), "trim_code")
+        at_code = f".param range = {rng}\n.param code = {code:.0f}\n.param half = 1"
+        run_deck(decks / "orthogonal.sp", folder, "orthogonal", at_code)
+        run_deck(decks / "unit.sp", folder, "unit", at_code)
+        run_deck(decks / "output.sp", folder, "output", at_code)
+        run_deck(decks / "edges.sp", folder, "edges", at_code)
     instances = "\n".join(f"xu{k} d vb 0 0 sky130_fd_pr__nfet_01v8 W=24 L=4 ad=6.96 as=6.96 pd=48.58 ps=48.58"
                           for k in range(UNITS_DRAWN))
     control = "\n".join([".control", "set num_threads=1", "op",
@@ -260,24 +312,26 @@ def run_block_decks(work):
     run_deck(decks / "timing.sp", work, "timing")
 
 
-def parameters(work):
-    """The model's parameters from the block decks' logs and records."""
-    unit = printed((work / "unit.log").read_text(errors="replace"), "iu")
+def parameters(work, rng=0):
+    """The model's parameters in one range from the block decks' logs and
+    records, with the transistors' orthogonal fundamental beside them."""
+    folder = work / f"range_{rng}"
+    unit = printed((folder / "unit.log").read_text(errors="replace"), "iu")
     text = (work / "units.log").read_text(errors="replace")
     drawn = [printed(text, f"@m.xu{k}.msky130_fd_pr__nfet_01v8[id]") for k in range(UNITS_DRAWN)]
     mean = sum(drawn) / len(drawn)
     sigma = math.sqrt(sum((d - mean) ** 2 for d in drawn) / (len(drawn) - 1)) / mean
     gates = gate_timing(work / "timing.txt")
 
-    # The fund bench's record holds the orthogonal code, whose fundamental
-    # the model must match, and then the diagonal code, where word A steers
-    # alone. Word A's edges are fitted there, and word B's follow them by the
-    # LO path's own skew at the switch gates.
-    times, values = waveform(work / "fund.txt")
-    start = post.LO_START["fund"]
-    found = dict(unit=unit, sigma=sigma, **word_a_edges(times, values, unit, start))
-    for edge in ("rise", "fall"):
-        found[f"b_{edge}"] = found[f"a_{edge}"] + gates[f"b_gate_{edge}"] - gates[f"a_gate_{edge}"]
+    # Each word's edge response from its own isolated edges
+    found = dict(unit=unit, sigma=sigma)
+    times, values = waveform(folder / "edges.txt")
+    for word in "ab":
+        edges = word_edges(times, values, EDGE_SOURCES[word])
+        found.update({f"{word}_tau": edges["tau"], f"{word}_tau_leg": edges["tau_leg"],
+                      f"{word}_leg_share": edges["leg_share"], f"{word}_rise": edges["rise"],
+                      f"{word}_fall": edges["fall"], f"{word}_fit_rms": edges["fit_rms"],
+                      f"{word}_cell": edges["static"]})
 
     # Data instants at the current follow those at the gates by the array's
     # own delay from gate to current, taken from the LO edges of the same word
@@ -286,14 +340,41 @@ def parameters(work):
                        - gates[f"{word}_gate_rise"] - gates[f"{word}_gate_fall"])
         for half in (1, 2):
             found[f"{word}_data{half}"] = gates[f"{word}_gate_data{half}"] + extra
-    found["transistor_orthogonal"] = fourier.amplitude(times, values, FLO, start + post.FUND_WINDOWS[0][0] * TLO,
-                                                       start + post.FUND_WINDOWS[0][1] * TLO)
+
+    # The pins' load: the benches' balun and the array's output admittance
+    text = (folder / "output.log").read_text(errors="replace")
+    found.update(r_load=LOAD[rng], g_out=printed(text, "g_out"), c_out=printed(text, "c_out"))
+
+    found["code"] = printed((folder / "search.log").read_text(errors="replace"), "trim_code")
+    found["transistor_orthogonal"] = transistor_orthogonal(folder / "orthogonal.txt")
     return found
 
 
-IDEAL = {"unit": NOMINAL_UNIT, "sigma": 0.0, "tau": 1e-15, "leg_share": 0.0, "tau_leg": 1e-12,
+def transistor_orthogonal(record, start=ORTHOGONAL_START):
+    """The transistors' fundamental at the orthogonal code, over the same
+    window after the LO starts as the model's."""
+    times, values = waveform(record)
+    return fourier.amplitude(times, values, FLO, start + ORTHOGONAL_WINDOW[0] * TLO,
+                             start + ORTHOGONAL_WINDOW[1] * TLO)
+
+
+def agreement(image, work, transistor):
+    """Error of the model's fundamental at the orthogonal code against the
+    transistors' (dB, magnitude), over the same window after the LO starts,
+    and the model's fundamental (mA)."""
+    times, values = simulate(image, work, "model_orthogonal", (62, -62), [(62, -62)], first_falling(2),
+                             LO_START + (ORTHOGONAL_WINDOW[1] + 0.5) * TLO, record=LO_START - 10 * NS)
+    fundamental = fourier.amplitude(times, values, FLO, LO_START + ORTHOGONAL_WINDOW[0] * TLO,
+                                    LO_START + ORTHOGONAL_WINDOW[1] * TLO)
+    return abs(fourier.db(fundamental / transistor)), fundamental * 1e3
+
+
+IDEAL = {"unit": NOMINAL_UNIT, "sigma": 0.0,
+         "a_tau": 1e-15, "a_leg_share": 0.0, "a_tau_leg": 1e-12,
+         "b_tau": 1e-15, "b_leg_share": 0.0, "b_tau_leg": 1e-12,
          "a_rise": 0.0, "a_fall": 0.0, "b_rise": 0.0, "b_fall": 0.0,
-         "a_data1": 0.0, "a_data2": TLO / 4, "b_data1": 0.0, "b_data2": TLO / 4}
+         "a_data1": 0.0, "a_data2": TLO / 4, "b_data1": 0.0, "b_data2": TLO / 4,
+         "r_load": 0.0, "g_out": 0.0, "c_out": 0.0}
 
 
 # ------------------------------------------------------------------------------
@@ -303,13 +384,15 @@ def build(work, values, b_gain=1.0, lo_start=LO_START, name="ashmap_model"):
     for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):
             raise ModelError(f"{tool} is not installed")
-    names = {"IU": values["unit"], "SIGMA": values["sigma"], "TAU": values["tau"] / NS,
-             "LEG_SHARE": values["leg_share"], "TAU_LEG": values["tau_leg"] / NS,
+    names = {"IU": values["unit"], "SIGMA": values["sigma"],
+             "A_TAU": values["a_tau"] / NS, "A_LEG_SHARE": values["a_leg_share"], "A_TAU_LEG": values["a_tau_leg"] / NS,
+             "B_TAU": values["b_tau"] / NS, "B_LEG_SHARE": values["b_leg_share"], "B_TAU_LEG": values["b_tau_leg"] / NS,
              "A_RISE": values["a_rise"] / NS, "A_FALL": values["a_fall"] / NS,
              "A_DATA1": values["a_data1"] / NS, "A_DATA2": values["a_data2"] / NS,
              "B_RISE": values["b_rise"] / NS, "B_FALL": values["b_fall"] / NS,
              "B_DATA1": values["b_data1"] / NS, "B_DATA2": values["b_data2"] / NS,
-             "B_GAIN": b_gain, "TLO": TLO / NS, "LO_START": lo_start / NS}
+             "B_GAIN": b_gain, "TLO": TLO / NS, "LO_START": lo_start / NS,
+             "R_LOAD": values.get("r_load", 0.0), "G_OUT": values.get("g_out", 0.0), "C_OUT": values.get("c_out", 0.0)}
     image = work / f"{name}.vvp"
     command = ["iverilog", "-g2012", "-s", "ashmap_model", "-o", str(image)]
     command += [f"-Pashmap_model.{name}={value:.9g}" for name, value in names.items()]
@@ -440,7 +523,7 @@ def main(argv=None):
                 values[f"{word}_rise"], values[f"{word}_fall"] = gates[f"{word}_gate_rise"], gates[f"{word}_gate_fall"]
             # The array's response filters both sidebands alike, so any short
             # time constant serves the image
-            values["tau"] = 20e-12
+            values["a_tau"] = values["b_tau"] = 20e-12
             image = build(work, values)
             found = image_tone(image, work)
             report({"image_dbc": found["image_dbc"],
@@ -448,27 +531,40 @@ def main(argv=None):
             return 0
 
         run_block_decks(work)
-        values = parameters(work)
-        image = build(work, values)
-        fund = orthogonal(image, work)
+        figures = {}
+        ranges = {}
+        for rng in RANGES:
+            folder = folder_of(work, rng)
+            values = parameters(work, rng)
+            image = build(folder, values)
+            error, fundamental = agreement(image, folder, values["transistor_orthogonal"])
+            ranges[rng] = (values, image)
+            figures[f"fund_err_db_range{rng}"] = error
+            figures[f"trim_code_range{rng}"] = values["code"]
+            figures[f"orthogonal_ma_range{rng}"] = fundamental
+            figures[f"transistor_orthogonal_ma_range{rng}"] = values["transistor_orthogonal"] * 1e3
+            figures[f"iu_ua_range{rng}"] = values["unit"] * 1e6
+            for word in "ab":
+                figures[f"{word}_tau_ps_range{rng}"] = values[f"{word}_tau"] * 1e12
+                figures[f"{word}_leg_share_pct_range{rng}"] = values[f"{word}_leg_share"] * 100
+                figures[f"{word}_tau_leg_ps_range{rng}"] = values[f"{word}_tau_leg"] * 1e12
+                figures[f"{word}_fit_rms_pct_range{rng}"] = values[f"{word}_fit_rms"] * 100
+            figures[f"g_out_us_range{rng}"] = values["g_out"] * 1e6
+            figures[f"c_out_ff_range{rng}"] = values["c_out"] * 1e15
+        figures["fund_err_db"] = max(figures[f"fund_err_db_range{rng}"] for rng in RANGES)
+
+        # The records at the image bench's tone are those of the low range
+        values, image = ranges[0]
         tone = image_tone(image, work)
         worst = max(image_tone(image, work, f"model_draw{seed}", seed, MISMATCH_STEP_PS)["image_dbc"]
                     for seed in range(1, DRAWS + 1))
-        figures = {
-            "fund_err_db": abs(fourier.db(fund["orthogonal_ma"] * 1e-3 / values["transistor_orthogonal"])),
+        figures.update({
             "im3_dbc": two_tone(image, work),
             "image_mm_dbc": worst,
             "image_dbc": tone["image_dbc"],
-            "ratio_db": fund["ratio_db"],
-            "orthogonal_ma": fund["orthogonal_ma"],
-            "transistor_orthogonal_ma": values["transistor_orthogonal"] * 1e3,
-            "iu_ua": values["unit"] * 1e6,
             "unit_sigma_pct": values["sigma"] * 100,
-            "tau_ps": values["tau"] * 1e12,
-            "leg_share_pct": values["leg_share"] * 100,
-            "tau_leg_ps": values["tau_leg"] * 1e12,
             "data_split_ps": (values["a_data2"] - values["a_data1"]) * 1e12,
-        }
+        })
         report(figures)
     except (ModelError, RecordError, subprocess.TimeoutExpired) as error:
         print(f"ashmap.model: {error}", file=sys.stderr)

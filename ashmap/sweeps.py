@@ -40,10 +40,11 @@ def two_tone_spectrum(image, work):
 def static_codes(values, work, seed):
     """Static current of word A at every value from -63 to 63 in one draw,
     with the LO held, one value a data period from 20 ns, each read at the
-    end of its period. Returns the currents in units."""
+    end of its period, without the pins' load, so that the currents are the
+    array's own. Returns the currents in units."""
     codes = list(range(-63, 64))
     lo_start = 20 * NS + 4 * TLO * (len(codes) + 4)
-    image = model.build(work, dict(values, unit=1.0), lo_start=lo_start, name="held")
+    image = model.build(work, dict(values, unit=1.0, r_load=0.0), lo_start=lo_start, name="held")
     first = 20 * NS
     times, record = model.simulate(image, work, f"static{seed}", (0, 0), [(code, 0) for code in codes] + [(0, 0)],
                                    first, lo_start - 1 * NS, step_ps=100.0, seed=seed)

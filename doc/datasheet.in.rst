@@ -231,17 +231,45 @@ The behaviour below follows from the design and from the benches named.
 11. Model
 =========
 
-The model carries each half-cell's current with its own mismatch draw, the
-array's edge delay and its two-pole step response (switches and cascode legs),
-the LO edges of each word and the two data instants. Its parameters come from
-block runs at each corner: the unit current from an operating point of the
-current chain with the extracted core, the unit's mismatch from 64 unit
-sources with the kit's mismatch switched on, the data instants and the LO
-path's skew from the switch gate lines of one cell of each word, and the edge
-response from a transistor record of the orthogonal code. The same record
-gives the transistors' fundamental, against which model_agreement is judged.
+The model carries each half-cell's current with its own mismatch draw, each
+word's own edge response (a fast pole, the switches, and a slow one for a
+share of each step, the cascode legs), the LO edges of each word, the two
+data instants, and the pins' load: the benches' balun driven through the
+array's own output admittance, which keeps part of the current inside the
+array at the LO and, off the LO, turns it into a gain or a loss with the
+tank's phase. Its parameters come from block runs at each corner and range,
+at the trim code that a search deck finds by the SAR's rule: the unit
+current from an operating point of the current chain with the extracted
+core, the output admittance from a small-signal run of the same, each word's
+edge response from the isolated LO edges of one cell of each word with its
+cell logic and LO path (pins held at VDDIO; the fit has the static levels
+before and after each edge for its ends, and only the time constants, the
+slow share and the start of each edge are free), the unit's mismatch from 64
+unit sources with the kit's mismatch switched on, and the data instants from
+the switch gate lines of one cell of each word. None is taken from a record
+that the model is judged against. model_agreement compares the model's
+fundamental at the orthogonal code with the transistors' own run of that
+code at the same corner, range and trim code, 4 to 8 LO periods after the LO
+starts, and takes the worse range.
 
 {model_table}
+The model's image and wanted sideband at the image bench's tone are set
+against the image bench's at tt in both ranges by `make model-compare`. The
+image bench runs there at reltol 1e-4, because at the sign-off's 1e-3 the
+transient's own error sets its image (section 2.12 of the design failures):
+the model's image is to lie within 3 dB of the transistors' and its wanted
+sideband within 0.1 dB.
+
+{compare_table}
+What the comparison found is recorded in section 2.12 of the design
+failures. The wanted sideband's loss against the static full scale comes
+from the slow part of each edge and from the pins' load: the transistors lose
+more at the orthogonal code, which sits on the LO, than at the image bench's
+tone, 13.6 MHz below it, where the tank's phase turns the array's output
+capacitance into a gain; with the load in the model the wanted sidebands
+agree within the comparison's 0.1 dB. The image that the sign-off's image
+bench prints is mostly the transient's own error at reltol 1e-3; at 1e-4 it
+lies 5 to 7 dB lower.
 {long_text}
 The long records come from `make model-records`, on the parameters that the
 model bench took in {records_run}.

@@ -316,18 +316,21 @@ by the work that follows and stay open until their covering test stands.
        and then compared with it, so a record with a 10 % (0.92 dB) swing
        error fitted within 0.037 dB.
      - serious
-     - Open. The unit current and each word's edge response come from block
-       decks at the trimmed code, with the swing from the block's static
-       current, and agreement is judged in both ranges.
+     - The unit current, the output admittance and each word's edge
+       response come from block decks at the trimmed code, with each edge's
+       swing from the block's static levels, and agreement is judged against
+       a transistor run of the orthogonal code in both ranges.
      - model_agreement in both ranges; a known-answer test of a 10 % swing
        error
    * - The model's image of the LO/32 tone read -68.9 dBc against the image
        bench's -53.7 dBc at tt, and its two-tone IM3 equalled the rounding
        floor of ideal LOs.
      - serious for the model's rows
-     - Open. The mechanisms that set the transistors' image are carried in
-       the model with block parameters, and a recorded comparison holds the
-       image within 3 dB and the wanted sideband within 0.1 dB.
+     - The wanted sideband's loss was traced to each word's edge response
+       and the pins' load through the array's output admittance, both now
+       in the model with block parameters; the image bench's image at
+       reltol 1e-3 was found to be mostly the transient's own error, so the
+       comparison runs it at 1e-4 and records the outcome in the datasheet.
      - a make target that runs both at tt in both ranges
    * - After the search's 8-LSB step onto a code near balance in the high
        range, S reached 1.416 V at tt and 1.512 V at ff_hot, above the

@@ -775,3 +775,65 @@ judged to 1 dB.
        operating points before .ac and .noise take 7,784 gmin-stepping
        iterations against 5,376, not traced further.
      - Kept, as the cost of the clamps.
+
+2.12 The model as a prediction
+------------------------------
+
+The model's parameters were moved from the fund bench's own record to block
+decks, and the model was set against transistor runs that it was not fitted
+on. Each model run below is a `signoff sim` of the model bench at tt; the
+image runs are copies of the sign-off's image runs at tt (revision 8eeda8a,
+trim code 12 with the half LSB), run again with a tighter reltol.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With its edge response from one cell of each word in a block deck
+       (the pins on the balun), the model's fundamental at the orthogonal
+       code read 0.118 dB above the transistors' in the low range (1.696
+       against 1.673 mA) and its wanted sideband at the image bench's tone
+       0.154 dB below them (1.1405 against 1.1609 mA); in the high range
+       0.031 dB above and 0.068 dB below.
+     - The transistors lose more against the static full scale at the
+       orthogonal code (0.58 dB) than at the tone (0.33 dB). The array
+       drives the balun's tank through its own differential output
+       admittance, 87.6 uS and 287 fF in the low range at tt: at the LO the
+       tank is resistive and the admittance keeps about 0.04 dB of the
+       current inside the array; at the tone's wanted sideband, 13.6 MHz
+       below the LO, the tank's phase turns the capacitance into a gain of
+       about 0.15 dB. The model had no load, and the block deck's isolated
+       edges, 6 ns apart, held only the start of the tank's 15 ns response.
+     - The edges deck holds its pins at VDDIO, so that each word's edges are
+       the array's own; the output admittance comes from a small-signal run
+       of the static array at the trim code (benches/model/output.sp); and
+       the model drives the benches' tank through it (model/ashmap_load.sv,
+       with known-answer tests of its share at the LO and at the tone). The
+       agreement at the orthogonal code read 0.013 dB (low range) and
+       0.057 dB (high range), and the wanted sideband 0.032 dB and 0.013 dB
+       below the transistors' at reltol 1e-4.
+   * - The image bench's image at tt read -58.00 dBc (low range) and
+       -60.83 dBc (high range) in the sign-off, against the model's -66.50
+       and -65.53 dBc.
+     - The same runs at reltol 1e-4 read -63.16 and -67.48 dBc (12,938 and
+       12,963 timepoints against about 5,500, 26 minutes each), with the
+       wanted sideband moved by 0.15 % and 0.26 %. At the sign-off's 1e-3
+       the transient's own error, about a thousandth of the current, sets
+       most of the image, which is why every tolerance or step change moved
+       it by 1 to 5 dB (section 2.11). The image row, at most -40 dBc, is
+       met either way.
+     - The comparison takes the image bench at reltol 1e-4 from its own
+       configuration (ashmapbias_compare.toml, `make model-compare`). The
+       model's image then lay 3.34 dB below the transistors' in the low
+       range and 1.95 dB above in the high range.
+   * - The model's orthogonal deck searched its trim code on the whole top
+       level, about 190 s of its 290 s at tt.
+     - The search's five operating points run the cell logic and LO path of
+       the whole array, which the search does not reach.
+     - A search deck of the current chain, the static array and the
+       comparator (benches/model/search.sp) finds the same codes in 19 s
+       (low range) and 41 s (high range), and the orthogonal deck runs at
+       that code over its own window, 4 to 8 LO periods after the LO starts.

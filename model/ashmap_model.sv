@@ -9,9 +9,12 @@ module ashmap_model #(
     parameter real LO_START  = 100.0,
     parameter real IU        = 16.129e-6,
     parameter real SIGMA     = 0.0,
-    parameter real TAU       = 0.02,
-    parameter real LEG_SHARE = 0.0,
-    parameter real TAU_LEG   = 0.1,
+    parameter real A_TAU       = 0.02,
+    parameter real A_LEG_SHARE = 0.0,
+    parameter real A_TAU_LEG   = 0.1,
+    parameter real B_TAU       = 0.02,
+    parameter real B_LEG_SHARE = 0.0,
+    parameter real B_TAU_LEG   = 0.1,
     parameter real A_RISE    = 0.2,
     parameter real A_FALL    = 0.2,
     parameter real A_DATA1   = 0.3,
@@ -20,7 +23,10 @@ module ashmap_model #(
     parameter real B_FALL    = 0.2,
     parameter real B_DATA1   = 0.3,
     parameter real B_DATA2   = 0.876,
-    parameter real B_GAIN    = 1.0
+    parameter real B_GAIN    = 1.0,
+    parameter real R_LOAD    = 0.0,
+    parameter real G_OUT     = 0.0,
+    parameter real C_OUT     = 0.0
 );
 
     logic       lo_i, lo_q, clk_d, data_clk, sample = 1'b0;
@@ -28,7 +34,8 @@ module ashmap_model #(
     logic [6:0] word_a = '0, word_b = '0;
     logic [9:0] a_bit, b_bit;
     logic       a_sign, b_sign;
-    real        current_a, current_b, steered, current;
+    real        current_a, current_b, pin_a, pin_b, steered, current;
+    logic       summed = 1'b0;
 
     // -------------------------------------------------------------------------
     // LO, decoders and cells
@@ -45,30 +52,24 @@ module ashmap_model #(
                   .RISE(B_RISE), .FALL(B_FALL))
         cells_b (.data_clk(data_clk), .lo(lo_q), .bits(b_bit), .sign(b_sign), .current(current_b));
 
-    assign steered = current_a + current_b;
-
     // -------------------------------------------------------------------------
     // Response of the array
     // -------------------------------------------------------------------------
-    // The pin current follows the steered current through a fast pole (the
-    // switches) and, for LEG_SHARE of each step, a slow one (the cascode legs).
-    // Every half shares both poles, so their sum is filtered once.
-    real fast = 0.0, slow = 0.0, last = 0.0, target = 0.0;
+    // Each word's steered current reaches the pins through its own edge
+    // response, sampled on the rising edge of sample.
+    ashmap_response #(.TAU(A_TAU), .LEG_SHARE(A_LEG_SHARE), .TAU_LEG(A_TAU_LEG))
+        response_a (.steered(current_a), .sample(sample), .current(pin_a));
+    ashmap_response #(.TAU(B_TAU), .LEG_SHARE(B_LEG_SHARE), .TAU_LEG(B_TAU_LEG))
+        response_b (.steered(current_b), .sample(sample), .current(pin_b));
 
-    function automatic real settle(input real from, input real to, input real elapsed, input real tau);
-        return to + (from - to) * $exp(-elapsed / tau);
-    endfunction
-
-    always @(steered) begin
-        fast   = settle(fast, target, $realtime - last, TAU);
-        slow   = settle(slow, target, $realtime - last, TAU_LEG);
-        last   = $realtime;
-        target = steered;
+    // The pins' load takes the words' sum once both responses are updated
+    always @(posedge sample) begin
+        #0 steered = pin_a + pin_b;
+        summed = ~summed;
     end
 
-    always @(posedge sample)
-        current = (1.0 - LEG_SHARE) * settle(fast, target, $realtime - last, TAU)
-                  + LEG_SHARE * settle(slow, target, $realtime - last, TAU_LEG);
+    ashmap_load #(.R_LOAD(R_LOAD), .G_OUT(G_OUT), .C_OUT(C_OUT), .TLO(TLO))
+        load (.i_array(steered), .update(summed), .i_pin(current));
 
     // -------------------------------------------------------------------------
     // Words
@@ -135,12 +136,14 @@ module ashmap_model #(
     // Record
     // -------------------------------------------------------------------------
     // The array's response is evaluated on the rising edge of sample and
-    // written half a step later with the time of that edge.
+    // written half a step later with the time of that edge. With a load, the
+    // samples start on the same grid 20 ns before the LO at the latest, while
+    // the LO is held, so that the load's state follows the LO from its start.
     real step_ps = 2.0, record_ns = 0.0, stop_ns = 0.0;
 
     initial begin
         string  path;
-        integer file;
+        integer file, early;
         if (!$value$plusargs("out=%s", path) || !$value$plusargs("stop_ns=%f", stop_ns)) begin
             $display("ashmap_model: +out= and +stop_ns= are needed");
             $finish(1);
@@ -152,11 +155,17 @@ module ashmap_model #(
             $display("ashmap_model: cannot write %s", path);
             $finish(1);
         end
-        #(record_ns);
+        early = 0;
+        if (R_LOAD > 0.0 && record_ns > LO_START - 20.0)
+            early = $rtoi((record_ns - (LO_START - 20.0)) / (step_ps / 1000.0)) + 1;
+        #(record_ns - early * step_ps / 1000.0);
         while ($realtime <= stop_ns) begin
             sample = 1'b1;
             #(step_ps / 2000.0);
-            $fwrite(file, "%.9e %.9e\n", ($realtime - step_ps / 2000.0) * 1e-9, current);
+            if (early > 0)
+                early--;
+            else
+                $fwrite(file, "%.9e %.9e\n", ($realtime - step_ps / 2000.0) * 1e-9, current);
             sample = 1'b0;
             #(step_ps / 2000.0);
         end

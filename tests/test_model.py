@@ -163,35 +163,125 @@ def test_gate_timing_refuses_a_short_record(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# Edges and legs at the orthogonal code
+# Edges of each word and the known answer of the agreement
 # ------------------------------------------------------------------------------
-def test_word_a_edges_recover_the_model_own_response(work):
-    values = dict(model.IDEAL, tau=40 * PS, leg_share=0.3, tau_leg=200 * PS,
-                  a_rise=300 * PS, a_fall=310 * PS, b_rise=300 * PS, b_fall=310 * PS,
-                  a_data1=450 * PS, a_data2=450 * PS + TLO / 4, b_data1=450 * PS, b_data2=450 * PS + TLO / 4)
-    image = model.build(work, values)
-    times, record = model.simulate(image, work, "edges", (62, -62), [(62, 0)], model.first_falling(2),
-                                   model.LO_START + 29 * TLO, record=model.LO_START - 5e-9)
-    found = model.word_a_edges(times, record, values["unit"])
-    assert abs(found["tau"] / values["tau"] - 1) < 0.2
-    assert abs(found["tau_leg"] / values["tau_leg"] - 1) < 0.2
-    assert abs(found["leg_share"] - values["leg_share"]) < 0.06
-    assert abs(found["a_rise"] - values["a_rise"]) < 5 * PS
-    assert abs(found["a_fall"] - values["a_fall"]) < 5 * PS
+TRUE = dict(model.IDEAL, a_tau=40 * PS, a_leg_share=0.3, a_tau_leg=250 * PS,
+            b_tau=50 * PS, b_leg_share=0.2, b_tau_leg=200 * PS,
+            a_rise=300 * PS, a_fall=310 * PS, b_rise=290 * PS, b_fall=320 * PS,
+            a_data1=450 * PS, a_data2=450 * PS + TLO / 4, b_data1=450 * PS, b_data2=450 * PS + TLO / 4)
 
 
-def test_word_a_edges_refuse_a_flat_record():
-    times = [model.LO_START + k * 10 * PS for k in range(-100, 7000)]
+def edges_record(values, cell=8 * model.NOMINAL_UNIT, step=2 * PS, stop=26e-9):
+    """Pin current of the edges deck for given edge responses: each word's
+    cell steers +cell until its LO falls and -cell until it rises again."""
+    times = [k * step for k in range(int(stop / step) + 1)]
+    values_out = []
+    for t in times:
+        total = 0.0
+        for word in "ab":
+            fall_at = model.EDGE_SOURCES[word]
+            rise_at = fall_at + model.EDGE_HOLD
+            args = (values[f"{word}_tau"], values[f"{word}_tau_leg"], values[f"{word}_leg_share"])
+            level = cell - 2 * cell * model.step_response(t - fall_at - values[f"{word}_fall"], *args)
+            if t >= rise_at:
+                level = -cell + 2 * cell * model.step_response(t - rise_at - values[f"{word}_rise"], *args)
+            total += level
+        values_out.append(total)
+    return times, values_out
+
+
+def test_word_edges_recover_each_word_own_response():
+    times, record = edges_record(TRUE)
+    for word in "ab":
+        found = model.word_edges(times, record, model.EDGE_SOURCES[word])
+        assert abs(found["tau"] / TRUE[f"{word}_tau"] - 1) < 0.15
+        assert abs(found["tau_leg"] / TRUE[f"{word}_tau_leg"] - 1) < 0.2
+        assert abs(found["leg_share"] - TRUE[f"{word}_leg_share"]) < 0.05
+        assert abs(found["rise"] - TRUE[f"{word}_rise"]) < 5 * PS
+        assert abs(found["fall"] - TRUE[f"{word}_fall"]) < 5 * PS
+        assert abs(found["static"] / (8 * model.NOMINAL_UNIT) - 1) < 1e-3
+
+
+def test_word_edges_refuse_a_flat_record():
+    times = [k * 10 * PS for k in range(3500)]
     with pytest.raises(RecordError):
-        model.word_a_edges(times, [0.0] * len(times), model.NOMINAL_UNIT)
+        model.word_edges(times, [0.0] * len(times), model.EDGE_SOURCES["a"])
+
+
+@pytest.fixture(scope="module")
+def known(work):
+    """The fitting path on a block record made from known responses, and the
+    model's orthogonal record with the true responses."""
+    times, record = edges_record(TRUE)
+    values = dict(TRUE)
+    for word in "ab":
+        found = model.word_edges(times, record, model.EDGE_SOURCES[word])
+        values.update({f"{word}_tau": found["tau"], f"{word}_tau_leg": found["tau_leg"],
+                       f"{word}_leg_share": found["leg_share"], f"{word}_rise": found["rise"],
+                       f"{word}_fall": found["fall"]})
+    fitted = model.build(work, values, name="fitted")
+    truth = model.build(work, TRUE, name="truth")
+    times, record = model.simulate(truth, work, "truth_orthogonal", (62, -62), [(62, -62)], model.first_falling(2),
+                                   model.LO_START + 9 * TLO, record=model.LO_START - 5e-9)
+    return fitted, times, record
+
+
+@pytest.mark.parametrize("swing, low, high", [(1.0, 0.0, 0.05), (0.9, 0.85, 1.0)])
+def test_agreement_sees_a_swing_error_of_the_transistor_record(work, tmp_path, known, swing, low, high):
+    # A transistor record whose swing is 10 % (0.915 dB) below what the block
+    # decks give must fail the agreement by about that much; the true one
+    # must agree within 0.05 dB.
+    fitted, times, record = known
+    path = tmp_path / "orthogonal.txt"
+    path.write_text("".join(f"{t:.12e} {swing * v:.12e}\n" for t, v in zip(times, record)))
+    transistor = model.transistor_orthogonal(path, start=model.LO_START)
+    error, _ = model.agreement(fitted, tmp_path, transistor)
+    assert low <= error <= high
 
 
 def test_model_records_leave_the_transistor_records_alone(work, tmp_path):
     image = built(work)
-    for name in ("fund.txt", "timing.txt"):
+    for name in ("orthogonal.txt", "edges.txt", "timing.txt"):
         (tmp_path / name).write_text("transistor record\n")
     model.orthogonal(image, tmp_path)
     model.image_tone(image, tmp_path)
     model.two_tone(image, tmp_path)
-    for name in ("fund.txt", "timing.txt"):
+    for name in ("orthogonal.txt", "edges.txt", "timing.txt"):
         assert (tmp_path / name).read_text() == "transistor record\n"
+
+
+# ------------------------------------------------------------------------------
+# The pins' load through the array's output admittance
+# ------------------------------------------------------------------------------
+def tank_factor(frequency, r_load, g_out, c_out):
+    """Pin current over array current of the load's equations at frequency."""
+    omega0 = 2 * math.pi * FLO
+    l_tank = r_load / (20 * omega0)
+    c_tank = 1 / (omega0 ** 2 * l_tank)
+    s = 2j * math.pi * frequency
+    z_tank = 1 / (1 / r_load + s * c_tank + 1 / (s * l_tank))
+    return abs(1 / (1 + (g_out + s * c_out) * z_tank))
+
+
+def settled_fundamental(image, work, name):
+    """Fundamental of the orthogonal code held long after the LO starts,
+    where the tank (time constant about 15 ns) has settled."""
+    times, values = model.simulate(image, work, name, (62, -62), [(62, -62)], model.first_falling(2),
+                                   model.LO_START + 125 * TLO, record=model.LO_START + 115 * TLO)
+    return fourier.amplitude(times, values, FLO, model.LO_START + 120 * TLO, model.LO_START + 124 * TLO)
+
+
+@pytest.mark.parametrize("g_out, c_out", [(0.0, 1e-12), (2e-3, 0.0), (1e-4, 0.3e-12)])
+def test_load_takes_the_share_of_its_equations_at_the_lo(work, g_out, c_out):
+    bare = settled_fundamental(built(work), work, "bare")
+    loaded = settled_fundamental(built(work, r_load=50.0, g_out=g_out, c_out=c_out), work, "loaded")
+    assert abs(loaded / bare - tank_factor(FLO, 50.0, g_out, c_out)) < 0.001
+
+
+def test_load_turns_the_wanted_sideband_by_its_equations(work):
+    bare = model.image_tone(built(work), work)
+    loaded = model.image_tone(built(work, r_load=50.0, c_out=1e-12), work)
+    tone = FLO / (4 * len(post.IMAGE_WORDS))
+    expected = tank_factor(FLO - tone, 50.0, 0.0, 1e-12)
+    assert expected > 1.01
+    assert abs(loaded["wanted_ma"] / bare["wanted_ma"] - expected) < 0.003

@@ -37,13 +37,16 @@ xbuf_bs d_bs 0 0 vdd vdd bs sky130_fd_sc_hd__buf_2
 * search, with S held at its trip level by the comparator's own hold. A deck
 * that includes trim_search.sp searches from there and runs at the code
 * found, with the half LSB, where the replica matches the bench's reference
-* current within that half LSB.
-vtrim4  trim4_s  0 0
-vtrim3  trim3_s  0 {vdd}
-vtrim2  trim2_s  0 {vdd}
-vtrim1  trim1_s  0 0
-vtrim0  trim0_s  0 0
-vhalf   half_s   0 0
+* current within that half LSB. A deck that is given its code sets code and
+* half instead.
+.param code = 12
+.param half = 0
+vtrim4  trim4_s  0 {vdd*floor(code/16)}
+vtrim3  trim3_s  0 {vdd*(floor(code/8)-2*floor(code/16))}
+vtrim2  trim2_s  0 {vdd*(floor(code/4)-2*floor(code/8))}
+vtrim1  trim1_s  0 {vdd*(floor(code/2)-2*floor(code/4))}
+vtrim0  trim0_s  0 {vdd*(code-2*floor(code/2))}
+vhalf   half_s   0 {vdd*half}
 vhold   hold_s   0 {vdd}
 vcmpclk cmpclk_s 0 0
 rtrim4  trim4_s  trim4  1k

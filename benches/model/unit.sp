@@ -6,7 +6,7 @@
 .param range = 0
 .include ../common/static.sp
 
-* The model gives the code and the half LSB that the fund bench searched
+* The model gives the code and the half LSB that its search deck found
 .param half = 0
 
 * ==============================================================================

@@ -139,21 +139,28 @@ with its switches and the range inverter. The core measures 230 by 333 um.
 
 A real-number SystemVerilog model of the array (model/) runs in Icarus. Each
 half-cell carries its own units' mismatch draws, each word's cells follow its
-LO edges, each half takes its data at its own instant, and the array's pin
-current follows the steered current through a fast pole (the switches) and a
-slow one (the cascode legs). The words pass through the logic's own decoder.
-The `model` bench takes the parameters at each corner from block runs: the
-unit current from an operating point of the current chain with the extracted
-core, the unit's mismatch from 64 unit sources with the kit's mismatch on, the
-data instants and the LO path's skew from the switch gates of one cell of
-each word, and the edge response from the fund bench's record, fitted where
-word A steers alone. The same record gives the transistors' fundamental at
-the orthogonal code, which the model must match within 0.3 dB. The
-`model_hold` bench runs the model with the gates' data instants alone; its
-image is the project's row model_image, which the planted fault of a second
-half clocked with the first fails. `make model-records` writes the long records (image over 200
-draws, two-tone and tone spectra, the fundamental against code and the static
-linearity of word A) that the datasheet reports.
+LO edges, each half takes its data at its own instant, each word's steered
+current reaches the pins through its own edge response (a fast pole, the
+switches, and a slow one, the cascode legs), and the pins drive the benches'
+balun through the array's output admittance. The words pass through the
+logic's own decoder. The `model` bench takes every parameter from block runs
+at each corner and range, at the trim code that a search deck finds by the
+SAR's rule: the unit current and the output admittance from the current
+chain with the extracted core, each word's edge response from the isolated
+LO edges of one cell of each word, the unit's mismatch from 64 unit sources
+with the kit's mismatch on, and the data instants from the switch gates of
+one cell of each word. It is then judged against a transistor run of the
+orthogonal code at the same corner, range and code, which it was not fitted
+on, within 0.3 dB in both ranges; a known-answer test in `make test` shows
+that a transistor record 10 % (0.92 dB) below the block decks' current fails
+the agreement by that much. The `model_hold` bench runs the model with the
+gates' data instants alone; its image is the project's row model_image,
+which the planted fault of a second half clocked with the first fails.
+`make model-compare` sets the model's image and wanted sideband against the
+image bench at tt in both ranges (the image bench at reltol 1e-4, about 50
+CPU minutes), and `make model-records` writes the long records (image over
+200 draws, two-tone and tone spectra, the fundamental against code and the
+static linearity of word A) that the datasheet reports.
 
 ## Logic and flow
 
