@@ -362,6 +362,16 @@ def write(run, core_run, sweeps_path, revision, output, records_run="the same si
                      f"the words. Over {len(static)} draws of the static sweep of word A the end-point INL is at "
                      f"most {number(max(d['inl_max'] for d in static))} LSB and the DNL at most "
                      f"{number(max(d['dnl_max'] for d in static))} LSB.", 79) + "\n"
+        long_text = (textwrap.fill("These records are of the low range, and the two-tone product carries no "
+                                   "nonlinearity of the array's own beyond its mismatch: the model's edges and "
+                                   "load are linear, and its difference from the rounding floor comes from the "
+                                   "load's gain across the two tones.", 79) + "\n")  + "\n" + long_text
+        if "high" in sweeps:
+            high = sweeps["high"]["image_draws_dbc"]
+            long_text += "\n" + textwrap.fill(
+                f"In the high range, with its own edges and load, the image over the same {len(high)} draws lies "
+                f"between {number(min(high))} and {number(max(high))} dBc (mean {number(statistics.mean(high))} "
+                f"dBc).", 79) + "\n"
     else:
         long_text = "The long model records were not made for this datasheet.\n"
 

@@ -89,7 +89,9 @@ def fund_codes(image, work):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ashmap.sweeps")
-    parser.add_argument("run", type=Path, help="folder of a model run, with its block decks' logs and records")
+    parser.add_argument("run", type=Path, help="folder of a model run, with its block decks' logs and records;"
+                                               " the records are of the low range, and the high range's image"
+                                               " draws and fundamental against code beside them")
     parser.add_argument("output", type=Path)
     parser.add_argument("--draws", type=int, default=DRAWS)
     args = parser.parse_args(argv)
@@ -118,6 +120,18 @@ def main(argv=None):
             static.append({"seed": seed, "currents": currents, "inl_max": max(map(abs, inl)),
                            "dnl_max": max(map(abs, dnl))})
         result["static"] = {"codes": codes, "draws": static}
+
+        # The high range has its own edges and load: its image over the same
+        # draws and its fundamental against code
+        high = model.parameters(args.run, 1)
+        image = model.build(work, high, name="ashmap_model_high")
+        result["high"] = {
+            "parameters": dict(high),
+            "image_draws_dbc": [fourier.db(d[1] / d[-1]) for d in
+                                (tone_spectrum(image, work, f"high_draw{seed}", seed)
+                                 for seed in range(1, args.draws + 1))],
+            "fund_codes": {str(k): v for k, v in fund_codes(image, work).items()},
+        }
     except (model.ModelError, RecordError) as error:
         print(f"ashmap.sweeps: {error}", file=sys.stderr)
         return 1
