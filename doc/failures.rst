@@ -812,9 +812,11 @@ trim code 12 with the half LSB), run again with a tighter reltol.
        of the static array at the trim code (benches/model/output.sp); and
        the model drives the benches' tank through it (model/ashmap_load.sv,
        with known-answer tests of its share at the LO and at the tone). The
-       agreement at the orthogonal code read 0.013 dB (low range) and
-       0.057 dB (high range), and the wanted sideband 0.032 dB and 0.013 dB
-       below the transistors' at reltol 1e-4.
+       agreement at the orthogonal code, 4 to 8 LO periods after the LO
+       starts, read 0.018 dB (low range) and 0.055 dB (high range) at tt,
+       0.004 and 0.050 dB at ss_cold and 0.115 and 0.016 dB at ff_hot, and
+       the wanted sideband at tt lay 0.032 dB and 0.013 dB below the
+       transistors' at reltol 1e-4.
    * - The image bench's image at tt read -58.00 dBc (low range) and
        -60.83 dBc (high range) in the sign-off, against the model's -66.50
        and -65.53 dBc.
@@ -828,7 +830,28 @@ trim code 12 with the half LSB), run again with a tighter reltol.
      - The comparison takes the image bench at reltol 1e-4 from its own
        configuration (ashmapbias_compare.toml, `make model-compare`). The
        model's image then lay 3.34 dB below the transistors' in the low
-       range and 1.95 dB above in the high range.
+       range and 1.95 dB above in the high range. A run of the low range at
+       reltol 1e-5, to see whether 1e-4 had converged, was stopped after 60
+       minutes at 173 ns of its 212.5 ns, short of its tone window, so the
+       low range's transistor image at 1e-4 may still hold some of the
+       transient's error; the 3.34 dB stands as a miss of the comparison.
+   * - Edge by edge, the model's pin current at the image bench's tone did
+       not line up with the transistors' at all (0.70 mA rms of a 1 mA
+       swing).
+     - The model's words reach the array one word (4 LO periods) later than
+       the image bench's, which turns both sidebands alike and leaves every
+       figure unchanged. Aligned by that word, the two differ by 0.08 mA rms.
+     - The edge-by-edge reading aligns the records first. Over the quarter
+       period after each LO edge, the charge that the transistors move
+       ahead of the model, regressed on the word's step at that edge, is
+       that of edges 9.1 ps (word A) and 7.3 ps (word B) a unit step faster
+       than the model's in the low range at reltol 1e-4, and 14.2 and
+       10.1 ps in the high range: the whole array's edges are a few
+       picoseconds faster than those of the block deck's single cell. The
+       reading also holds the tail of the other word's last edge, so its
+       difference between the words is not a skew between them (2 ps of
+       skew alone would give about -51 dBc of image), and it does not
+       resolve what sets the transistors' image.
    * - The model's orthogonal deck searched its trim code on the whole top
        level, about 190 s of its 290 s at tt.
      - The search's five operating points run the cell logic and LO path of
@@ -837,3 +860,11 @@ trim code 12 with the half LSB), run again with a tighter reltol.
        comparator (benches/model/search.sp) finds the same codes in 19 s
        (low range) and 41 s (high range), and the orthogonal deck runs at
        that code over its own window, 4 to 8 LO periods after the LO starts.
+       A model run at tt alone then took 13 minutes: two orthogonal runs of
+       190 and 186 s, edges 70 and 89 s, the gates' timing 62 s, the
+       searches 19 and 41 s, the unit and output decks 3 to 6 s each, and
+       about 2 minutes of fits and Icarus. In the sign-off of revision
+       44548f8 the model bench took 48.5 minutes over its three corners,
+       against 32.6 minutes for the model before it in the sign-off of
+       8eeda8a, on a machine that ran every unchanged bench 1.5 to 1.9 times
+       as long.

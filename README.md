@@ -36,13 +36,14 @@ quarter-period offset does not depend on where CLK_D's edges fall.
 ## Results
 
 The table comes from one whole sign-off, run by `bash .ci/run` on a clean
-clone of revision 8eeda8a with an empty HOME. ashmap_core ended in `SIGNOFF
+clone of revision 44548f8 with an empty HOME. ashmap_core ended in `SIGNOFF
 PASS` (DRC, LVS, extraction, the core's own row and the layout fault).
 ashmapbias ended in `SIGNOFF OPEN`: it met 36 of the 37 rows of its spec
 check, its lock and its three planted faults, and missed main_typical at tt
-by 0.029 dB, which stands in signoff/pending with its figure. An earlier
-run of the same decks on revision df436b8 printed every figure of the table
-unchanged. Every bench that holds ashmap_core simulates its
+by 0.029 dB, which stands in signoff/pending with its figure. Earlier runs
+of revisions df436b8 and 8eeda8a printed every figure of the table
+unchanged but the model's three rows, which the model of revision 44548f8
+(block decks in both ranges, each word's edges and the pins' load) moved. Every bench that holds ashmap_core simulates its
 extracted layout (capacitance only) with every other block from its
 schematic; the clocks, start-up and reference-loop benches hold no part of
 the core. Each cell gives tt, ss_cold and ff_hot in that order. Where a row
@@ -70,9 +71,9 @@ at tt only.
 | main_corners (dB) | at most 1 | 0.5288 / 0.1968 / 0.6651 | extracted core | met |
 | startup (us) | at most 5 | 2.773 / 3.759 / 2.293 | schematic | met |
 | ref_stability (deg) | at least 45 | 64.83 / 60.22 / 69.23 | schematic | met |
-| model_agreement (dB) | at most 0.3 | 0.01102 / 0.04571 / 0.07698 | model | met |
-| im3 (dBc) | at most -50 | -57.10 / -57.06 / -57.12 | model | met (stretch) |
-| image_mismatch (dBc) | at most -45 | -55.81 / -54.66 / -57.23 | model | met (stretch) |
+| model_agreement (dB) | at most 0.3 | 0.05467 / 0.04994 / 0.1150 | model | met |
+| im3 (dBc) | at most -50 | -57.97 / -57.92 / -57.99 | model | met (stretch) |
+| image_mismatch (dBc) | at most -45 | -55.57 / -55.76 / -57.06 | model | met (stretch) |
 | logic_bench | at most 0 | 0 | Icarus | met |
 | logic_reset | at most 0 | 0 | Icarus | met |
 | flow_violations | at most 0 | 0 | routed logic | met |
@@ -179,48 +180,54 @@ and the `flow` bench reports its violations and worst slacks.
 holds with 2 GB to spare, counting each run at 2.9 GB, above the largest
 peak that any run prints (2,732 MB, the whole bench). On this machine of 8
 cores and 23.5 GB that is seven runs at once. The whole `.ci/run` of
-revision 8eeda8a took 53 minutes; its sign-off of ashmapbias took 51
-minutes, 341 CPU minutes of user time and 340 minutes by its runs' elapsed
-times, with at most 18.9 GB of memory in use and no run over 15.5 minutes.
-That is over the plan's 200 CPU minutes, so ci_time stands in
-signoff/pending. An earlier run of the same decks (revision df436b8) took 78
-minutes and 509 CPU minutes, with its image runs at up to 22.2 minutes; the
-difference was not traced. The table gives each bench's runs in the run of
-8eeda8a by their elapsed times, with the peak program size that ngspice's
-`rusage` printed in each run. It is written by
-`python3 -m ashmap.runtime build/signoff/ashmapbias/spec`.
+revision 44548f8 took 88 minutes; its sign-off of ashmapbias took 84
+minutes, 506 CPU minutes of user time and 564 minutes by its runs' elapsed
+times, with at most 18.9 GB of memory in use and its slowest run, an image
+run at ss_cold, at 24.0 minutes. That is over the plan's 200 CPU minutes and
+its 20 minutes a run, so ci_time stands in signoff/pending. The run before
+it, of revision 8eeda8a, whose decks differ only in the model bench (and in
+how bits.sp writes the same reset code), took 53
+minutes and 341 CPU minutes: every bench ran 1.5 to 1.9 times as long in the
+later run (cmp 146 against 75 minutes), for reasons of the machine that were
+not traced, and the model bench took 48.5 against 32.6 minutes, about what
+that factor gives. The table gives each bench's runs in the run of 44548f8
+by their elapsed times, with the peak program size that ngspice's `rusage`
+printed in each run. It is written by
+`python3 -m ashmap.runtime build/signoff/ashmapbias/spec`, which reads each
+run's own folder; the model bench's orthogonal runs, in its range folders,
+hold about 2.6 GB.
 
 | Bench | Runs | All runs (min) | Slowest run (min) | Peak memory a run (MB) | Plan (min) |
 |---|---|---|---|---|---|
-| image | 6 | 80.4 | 15.5 | 2612 | 57 |
-| cmp | 33 | 75.3 | 2.7 | 695 | 21 (with cmp_high) |
-| fund | 6 | 53.7 | 11.5 | 2612 | 24 |
-| whole | 3 | 34.0 | 12.0 | 2732 | 30 |
-| model | 3 | 32.6 | 12.7 | 2612 | 9 (with model_hold) |
-| ratio | 93 | 16.7 | 0.3 | 631 | 12 |
-| power | 1 | 9.9 | 9.9 | 2612 | 7 |
-| cmp_high | 3 | 8.4 | 3.0 | 694 | |
-| trim | 3 | 8.2 | 2.9 | 890 | 12 (with drift) |
-| clocks | 9 | 6.4 | 0.8 | 275 | 3 (with startup, refloop and supply) |
-| supply | 3 | 5.2 | 1.9 | 676 | |
-| flow | 1 | 4.0 | 4.0 | not printed | 8 (with logic) |
-| model_hold | 3 | 2.9 | 1.1 | 274 | |
-| drift | 3 | 2.2 | 0.9 | 631 | |
-| startup | 3 | 0.3 | 0.1 | 92 | |
-| logic | 1 | 0.2 | 0.2 | not printed | |
+| cmp | 33 | 146.1 | 5.1 | 695 | 21 (with cmp_high) |
+| image | 6 | 123.6 | 24.0 | 2613 | 57 |
+| fund | 6 | 82.3 | 17.5 | 2612 | 24 |
+| whole | 3 | 51.3 | 18.3 | 2732 | 30 |
+| model | 3 | 48.5 | 18.0 | about 2600 (its orthogonal runs) | 9 (with model_hold) |
+| ratio | 93 | 37.6 | 0.7 | 631 | 12 |
+| trim | 3 | 15.8 | 5.6 | 890 | 12 (with drift) |
+| power | 1 | 15.2 | 15.2 | 2612 | 7 |
+| clocks | 9 | 11.1 | 1.3 | 275 | 3 (with startup, refloop and supply) |
+| cmp_high | 3 | 10.5 | 3.7 | 694 | |
+| supply | 3 | 7.4 | 2.6 | 676 | |
+| flow | 1 | 6.5 | 6.5 | not printed | 8 (with logic) |
+| drift | 3 | 3.9 | 1.6 | 631 | |
+| model_hold | 3 | 3.2 | 1.1 | 274 | |
+| startup | 3 | 0.6 | 0.2 | 92 | |
+| logic | 1 | 0.4 | 0.4 | not printed | |
 | refloop | 3 | 0.1 | 0.0 | 105 | |
-| drawn core: DRC, LVS, extraction, core bench, layout fault | 1 configuration | 1.4 (46 s elapsed) | | 497 | 6 |
-| planted faults of the transmit DAC | 3 | 1.5 (91 s elapsed) | | | 11 (with builds and tests) |
-| total | | 343 | | | 200 |
+| drawn core: DRC, LVS, extraction, core bench, layout fault | 1 configuration | 2.2 (70 s elapsed) | | 497 | 6 |
+| planted faults of the transmit DAC | 3 | 2.4 (144 s elapsed) | | | 11 (with builds and tests) |
+| total | | 569 | | | 200 |
 
 Each RF run holds 2.6 to 2.7 GB, because the kit's models expand the 3,417
 MOS devices of an RF deck to about 571,000 lines, and its time goes mostly
 to device evaluation, of which the cell logic holds about 2,700 devices. An
 RF run's trim search by operating points takes about a third of it (190 s
-of an ff_hot fund run's 571 s of analysis). The sign-off is about 60 CPU
-minutes lighter than the 405 that revision 6a8dd4b took, though the RF
+of an ff_hot fund run's 571 s of analysis). The run of 8eeda8a took about
+60 CPU minutes less than the 405 that revision 6a8dd4b took, though the RF
 benches now search their own trim code and the comparator carries its
-clamps. Section 2.11 of the design failures
+clamps; the run of 44548f8 took more, at the machine's slower pace. Section 2.11 of the design failures
 records what was measured to cut the time and what was kept.
 
 ## Commands
