@@ -362,10 +362,10 @@ def write(run, core_run, sweeps_path, revision, output, records_run="the same si
                      f"the words. Over {len(static)} draws of the static sweep of word A the end-point INL is at "
                      f"most {number(max(d['inl_max'] for d in static))} LSB and the DNL at most "
                      f"{number(max(d['dnl_max'] for d in static))} LSB.", 79) + "\n"
-        long_text = (textwrap.fill("These records are of the low range, and the two-tone product carries no "
-                                   "nonlinearity of the array's own beyond its mismatch: the model's edges and "
-                                   "load are linear, and its difference from the rounding floor comes from the "
-                                   "load's gain across the two tones.", 79) + "\n")  + "\n" + long_text
+        long_text = (textwrap.fill("These records are of the low range. The two-tone record runs without "
+                                   "mismatch and carries no nonlinearity of the array's own: the model's edges "
+                                   "and load are linear, and its difference from the rounding floor comes from "
+                                   "the load's gain across the two tones.", 79) + "\n") + "\n" + long_text
         if "high" in sweeps:
             high = sweeps["high"]["image_draws_dbc"]
             long_text += "\n" + textwrap.fill(
@@ -384,7 +384,7 @@ def write(run, core_run, sweeps_path, revision, output, records_run="the same si
                           number(entry["image_diff_db"]), number(entry["transistors"]["wanted_ma"]),
                           number(entry["model"]["wanted_ma"]), number(entry["wanted_diff_db"]),
                           "met" if entry["met"] else "missed"])
-        compare_table = (f"The comparison below comes from {compare_run}.\n\n"
+        compare_table = (textwrap.fill(f"The comparison below comes from {compare_run}.", 79) + "\n\n"
                          + table(["Range", "Trim code", "Image, transistors (dBc)", "Image, model (dBc)",
                                   "Difference (dB)", "Wanted, transistors (mA)", "Wanted, model (mA)",
                                   "Difference (dB)", "Within 3 dB and 0.1 dB"], lines))

@@ -270,6 +270,7 @@ capacitance into a gain; with the load in the model the wanted sidebands
 agree within the comparison's 0.1 dB. The image that the sign-off's image
 bench prints is mostly the transient's own error at reltol 1e-3; at 1e-4 it
 lies 5 to 7 dB lower.
+
 {long_text}
 The long records come from `make model-records`, on the parameters that the
 model bench took in {records_run}.

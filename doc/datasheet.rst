@@ -1,4 +1,4 @@
-.. Written by python3 -m ashmap.datasheet (make datasheet) from the sign-off run of revision df436b8; edit doc/datasheet.in.rst or that module, not this file.
+.. Written by python3 -m ashmap.datasheet (make datasheet) from the sign-off run of revision 44548f8; edit doc/datasheet.in.rst or that module, not this file.
 
 ========================================
 ashmapbias IQ-mapping transmit DAC
@@ -24,7 +24,7 @@ cell's source is split in two halves whose data change a quarter LO period
 apart, which nulls the hold image of four-period words. Each half has its own
 cascode pair, its own keep-alive current and four identical switch drivers.
 
-The figures below come from the sign-off run of revision df436b8. The array
+The figures below come from the sign-off run of revision 44548f8. The array
 core (ashmap_core) is simulated from its extracted layout, with capacitance
 only, in every bench that holds it. Every other block is simulated from its
 schematic. The model figures come from the real-number SystemVerilog model,
@@ -260,19 +260,19 @@ come from Icarus and from the kit's OpenROAD flow.
      - at most 0.3
      - 
      - 
-     - 0.01102 / 0.04571 / 0.07698
+     - 0.05467 / 0.04994 / 0.1150
      - met
    * - im3 (dBc)
      - at most -50
      - 
      - 
-     - -57.10 / -57.06 / -57.12
+     - -57.97 / -57.92 / -57.99
      - met (stretch)
    * - image_mismatch (dBc)
      - at most -45
      - 
      - 
-     - -55.81 / -54.66 / -57.23
+     - -55.57 / -55.76 / -57.06
      - met (stretch)
    * - logic_bench
      - at most 0
@@ -677,66 +677,203 @@ The behaviour below follows from the design and from the benches named.
 11. Model
 =========
 
-The model carries each half-cell's current with its own mismatch draw, the
-array's edge delay and its two-pole step response (switches and cascode legs),
-the LO edges of each word and the two data instants. Its parameters come from
-block runs at each corner: the unit current from an operating point of the
-current chain with the extracted core, the unit's mismatch from 64 unit
-sources with the kit's mismatch switched on, the data instants and the LO
-path's skew from the switch gate lines of one cell of each word, and the edge
-response from a transistor record of the orthogonal code. The same record
-gives the transistors' fundamental, against which model_agreement is judged.
+The model carries each half-cell's current with its own mismatch draw, each
+word's own edge response (a fast pole, the switches, and a slow one for a
+share of each step, the cascode legs), the LO edges of each word, the two
+data instants, and the pins' load: the benches' balun driven through the
+array's own output admittance, which keeps part of the current inside the
+array at the LO and, off the LO, turns it into a gain or a loss with the
+tank's phase. Its parameters come from block runs at each corner and range,
+at the trim code that a search deck finds by the SAR's rule: the unit
+current from an operating point of the current chain with the extracted
+core, the output admittance from a small-signal run of the same, each word's
+edge response from the isolated LO edges of one cell of each word with its
+cell logic and LO path (pins held at VDDIO; the fit has the static levels
+before and after each edge for its ends, and only the time constants, the
+slow share and the start of each edge are free), the unit's mismatch from 64
+unit sources with the kit's mismatch switched on, and the data instants from
+the switch gate lines of one cell of each word. None is taken from a record
+that the model is judged against. model_agreement compares the model's
+fundamental at the orthogonal code with the transistors' own run of that
+code at the same corner, range and trim code, 4 to 8 LO periods after the LO
+starts, and takes the worse range.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Range
+     - Trim code
      - Unit (uA)
-     - Unit sigma (%)
-     - Switch tau (ps)
-     - Leg share (%)
-     - Leg tau (ps)
-     - Data split (ps)
+     - A: switch tau (ps)
+     - A: leg share (%)
+     - A: leg tau (ps)
+     - B: switch tau (ps)
+     - B: leg share (%)
+     - B: leg tau (ps)
+     - Output G (uS)
+     - Output C (fF)
      - Fundamental, model (mA)
      - Fundamental, transistors (mA)
-     - Image, no mismatch (dBc)
+     - Error (dB)
    * - tt
+     - low
+     - 12
      - 16.02
-     - 0.4064
-     - 46.57
-     - 49.40
-     - 172.9
-     - 579.1
-     - 1.677
-     - 1.674
-     - -68.67
+     - 102.9
+     - 3.641
+     - 451.8
+     - 103.9
+     - 3.182
+     - 484.2
+     - 87.62
+     - 286.8
+     - 1.688
+     - 1.685
+     - 0.01844
+   * - tt
+     - high
+     - 12
+     - 64.15
+     - 46.44
+     - 2.689
+     - 253.3
+     - 46.14
+     - 2.978
+     - 243.4
+     - 166.6
+     - 289.3
+     - 7.043
+     - 7.088
+     - 0.05467
    * - ss_cold
+     - low
+     - 23
      - 16.23
-     - 0.4780
-     - 46.57
-     - 31.99
-     - 172.9
-     - 578.7
-     - 1.729
-     - 1.738
-     - -70.31
+     - 62.84
+     - 10.41
+     - 252.4
+     - 62.84
+     - 10.41
+     - 254.9
+     - 61.42
+     - 291.0
+     - 1.737
+     - 1.736
+     - 0.004280
+   * - ss_cold
+     - high
+     - 23
+     - 64.87
+     - 40.00
+     - 3.168
+     - 174.4
+     - 40.59
+     - 2.263
+     - 204.0
+     - 46.62
+     - 291.5
+     - 7.163
+     - 7.204
+     - 0.04994
    * - ff_hot
+     - low
+     - 4
      - 16.14
-     - 0.3335
-     - 90.95
-     - 46.92
-     - 199.8
-     - 579.6
-     - 1.657
-     - 1.643
-     - -67.56
+     - 118.7
+     - 5.895
+     - 454.1
+     - 119.9
+     - 5.359
+     - 477.3
+     - 90.93
+     - 280.0
+     - 1.664
+     - 1.642
+     - 0.1150
+   * - ff_hot
+     - high
+     - 4
+     - 64.76
+     - 55.19
+     - 3.045
+     - 299.9
+     - 55.19
+     - 3.012
+     - 302.9
+     - 206.0
+     - 284.3
+     - 7.066
+     - 7.079
+     - 0.01584
 
-Over 200 mismatch draws the model's image of the LO/32 tone lies between -73.55
-and -52.04 dBc (mean -64.95 dBc). The two-tone record's worst third-order
-product is -57.10 dBc against the weaker tone; the same words on ideal square
+The model's image and wanted sideband at the image bench's tone are set
+against the image bench's at tt in both ranges by `make model-compare`. The
+image bench runs there at reltol 1e-4, because at the sign-off's 1e-3 the
+transient's own error sets its image (section 2.12 of the design failures):
+the model's image is to lie within 3 dB of the transistors' and its wanted
+sideband within 0.1 dB.
+
+The comparison below comes from the image bench of revision 8eeda8a at tt run
+again at reltol 1e-4 (its decks the same as 44548f8's but for how bits.sp
+writes the same reset code) and the model bench of the sign-off of 44548f8 at
+tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - Trim code
+     - Image, transistors (dBc)
+     - Image, model (dBc)
+     - Difference (dB)
+     - Wanted, transistors (mA)
+     - Wanted, model (mA)
+     - Difference (dB)
+     - Within 3 dB and 0.1 dB
+   * - low
+     - 12
+     - -63.16
+     - -66.50
+     - -3.337
+     - 1.163
+     - 1.158
+     - -0.03206
+     - missed
+   * - high
+     - 12
+     - -67.48
+     - -65.45
+     - 2.033
+     - 4.759
+     - 4.752
+     - -0.01282
+     - met
+
+What the comparison found is recorded in section 2.12 of the design
+failures. The wanted sideband's loss against the static full scale comes
+from the slow part of each edge and from the pins' load: the transistors lose
+more at the orthogonal code, which sits on the LO, than at the image bench's
+tone, 13.6 MHz below it, where the tank's phase turns the array's output
+capacitance into a gain; with the load in the model the wanted sidebands
+agree within the comparison's 0.1 dB. The image that the sign-off's image
+bench prints is mostly the transient's own error at reltol 1e-3; at 1e-4 it
+lies 5 to 7 dB lower.
+
+These records are of the low range. The two-tone record runs without mismatch
+and carries no nonlinearity of the array's own: the model's edges and load are
+linear, and its difference from the rounding floor comes from the load's gain
+across the two tones.
+
+Over 200 mismatch draws the model's image of the LO/32 tone lies between -71.50
+and -52.01 dBc (mean -64.18 dBc). The two-tone record's worst third-order
+product is -57.97 dBc against the weaker tone; the same words on ideal square
 LOs give -57.17 dBc, the floor set by rounding the words. Over 10 draws of the
 static sweep of word A the end-point INL is at most 0.03903 LSB and the DNL at
 most 0.04282 LSB.
+
+In the high range, with its own edges and load, the image over the same 200
+draws lies between -66.43 and -52.23 dBc (mean -62.35 dBc).
 
 The long records come from `make model-records`, on the parameters that the
 model bench took in the same sign-off at tt.
