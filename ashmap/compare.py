@@ -38,11 +38,9 @@ def compare(image_run, model_run, corner="tt", ranges=model.RANGES):
         record = found_records[0]
         transistors = post.image(*waveform(record))
         values = model.parameters(Path(model_run), rng)
-        work = Path(model_run) / f"range_{rng}"
+        work = model.folder_of(Path(model_run), rng)
         image = model.build(work, values, name="compare")
-        times, record_values, _, _ = model.tone_record(image, work, "model_compare", (62, 0), post.IMAGE_WORDS,
-                                                       record=model.LO_START + post.STATIC_WINDOW[0] - 5e-9)
-        modelled = post.image(times, record_values)
+        modelled = model.image_tone(image, work, "model_compare")
         image_diff = modelled["image_dbc"] - transistors["image_dbc"]
         wanted_diff = fourier.db(modelled["wanted_ma"] / transistors["wanted_ma"])
         found[f"range_{rng}"] = {

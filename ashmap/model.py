@@ -184,7 +184,7 @@ def isolated_edges(times, values, source, hold=EDGE_HOLD, span=EDGE_SPAN, step=2
     from the LO source edge and its shape, the pin current less the static
     level before the edge, over the step between the static levels before
     and after it. The levels are read over the last nanosecond of each hold,
-    where the LO has been still for 5 ns, so the swing is the cell's static
+    where the LO has been still for 3 ns, so the swing is the cell's static
     current and nothing is fitted to it."""
     edges = []
     for rising, at in ((False, source), (True, source + hold)):
@@ -315,7 +315,7 @@ def run_block_decks(work, ranges=RANGES):
 def parameters(work, rng=0):
     """The model's parameters in one range from the block decks' logs and
     records, with the transistors' orthogonal fundamental beside them."""
-    folder = work / f"range_{rng}"
+    folder = folder_of(work, rng)
     unit = printed((folder / "unit.log").read_text(errors="replace"), "iu")
     text = (work / "units.log").read_text(errors="replace")
     drawn = [printed(text, f"@m.xu{k}.msky130_fd_pr__nfet_01v8[id]") for k in range(UNITS_DRAWN)]
