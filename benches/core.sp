@@ -41,11 +41,11 @@ rbal_n   vddio_n vddio 0.1
 * Word A's seven cells turn on P1 alone, so all 56 units reach OUTP; word B is
 * off. The keep-alive sources add the same current to both legs.
 .include ../build/xschem/ashmap_casbias.spice
-xbias   vdd vddio 0 im vb vcas ashmap_casbias
+xbias   vdd vddio 0 im vb vcas vcasa ashmap_casbias
 xcore   vdd 0 outp outn vb vcas it im range s
 + 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ ashmap_core
++ vcasa ashmap_core
 
 * ------------------------------------------------------------------------------
 * Control

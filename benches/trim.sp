@@ -64,14 +64,14 @@ rbal_n   vddio_n vddio 0.1
 * ==============================================================================
 xref    vdd 0 iref ref_amp ref_amp ashmap_ref
 xtrim   vdd 0 iref it trim4 trim3 trim2 trim1 trim0 trim_half ashmap_trimdac
-xbias   vdd vddio 0 im vb vcas ashmap_casbias
+xbias   vdd vddio 0 im vb vcas vcasa ashmap_casbias
 xcmp    vdd 0 iref_ext s_hold cmp_clk cmp_out ashmap_cmp
 xcore   vdd 0 outp outn vb vcas it im range iref_ext
 + 0 0 na pa 0 0 na pa 0 0 na pa 0 0 na pa 0 0 na pa 0 0 na pa 0 0 na pa 0 0 na pa 0 0 na pa 0 0 na pa 0 0 na pa 0 0 na pa 0 0 na pa 0 0 na pa
 + 0 0 nb pb 0 0 nb pb 0 0 nb pb 0 0 nb pb 0 0 nb pb 0 0 nb pb 0 0 nb pb 0 0 nb pb 0 0 nb pb 0 0 nb pb 0 0 nb pb 0 0 nb pb 0 0 nb pb 0 0 nb pb
-+ ashmap_core
-xbin_a  0 outp outn vb vcas 0 0 0 0 0 0 on on 0 0 na pa 0 0 na pa 0 0 na pa 0 0 na pa ashmap_binary
-xbin_b  0 outp outn vb vcas 0 0 0 0 0 0 on on 0 0 nb pb 0 0 nb pb 0 0 nb pb 0 0 nb pb ashmap_binary
++ vcasa ashmap_core
+xbin_a  0 outp outn vb vcasa 0 0 0 0 0 0 on on 0 0 na pa 0 0 na pa 0 0 na pa 0 0 na pa ashmap_binary
+xbin_b  0 outp outn vb vcasa 0 0 0 0 0 0 on on 0 0 nb pb 0 0 nb pb 0 0 nb pb 0 0 nb pb ashmap_binary
 
 xlogic vdd 0 clk_d clk_t rst_n range trim_start cmp_out
 + word word word word word word word word word word word word word word

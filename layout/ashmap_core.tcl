@@ -65,8 +65,8 @@ proc device {name args} {
 }
 # unit source, 24/4 as two fingers of 12 with the drain in the middle
 device unit sky130::sky130_fd_pr__nfet_01v8 unit w 12 l 4 nf 2 guard 0 botc 0
-# keep-alive source, 12/2, a quarter of a half
-device keep sky130::sky130_fd_pr__nfet_01v8 keep w 12 l 2 nf 1 guard 0 topc 0
+# keep-alive source, 10/2, 5/24 of a half
+device keep sky130::sky130_fd_pr__nfet_01v8 keep w 10 l 2 nf 1 guard 0 topc 0
 # quad switch, 4/0.15
 device switch sky130::sky130_fd_pr__nfet_01v8 switch w 4 l 0.15 nf 1 guard 0 topc 0
 # cascode, thick oxide 20/0.5
@@ -315,8 +315,8 @@ proc tile {c tier word k half} {
     rect metal2 [expr {$xn - 0.16}] [expr {$b + 3.04}] [expr {$xn + 0.16}] [expr {$b + 23.16}]
 
     # keep-alive sources: drains inner, sources to the ground bands
-    place $cell(keep) [expr {$xc - $s * 4.0}] [expr {$b + 13.0}]
-    place $cell(keep) [expr {$xc + $s * 4.0}] [expr {$b + 13.0}]
+    place $cell(keep) [expr {$xc - $s * 4.0}] [expr {$b + 12.0}]
+    place $cell(keep) [expr {$xc + $s * 4.0}] [expr {$b + 12.0}]
     rect metal2 $xp [expr {$b + 9.84}] [expr {$xc - $s * 2.855}] [expr {$b + 10.16}]
     rect metal2 $xn [expr {$b + 9.84}] [expr {$xc + $s * 2.855}] [expr {$b + 10.16}]
     via1 [expr {$xc - $s * 2.855}] [expr {$b + 10.0}]
@@ -367,16 +367,31 @@ rect metal1 [expr {$xc + 0.6}] [expr {$b + 0.2}] [expr {$xc + 3.0}] [expr {$b + 
 via1 [expr {$xc + 1.8}] [expr {$b + 0.4}]
 rect metal2 $vdd_spine [expr {$b + 0.24}] [expr {$xc + 1.96}] [expr {$b + 0.56}]
 
-# gate lines of each tier: VB for the keep-alives, VCAS for the cascodes
+# gate lines of each tier: VB for the keep-alives, VCASA for the array's
+# cascodes. The first tier's line is cut around the replica, whose cascode
+# keeps VCAS, and its left part reaches the spine through the second tier.
+set vcasa_left -7.0
+set replica_left [expr {[column_x 8] - 4.8}]
+set replica_right [expr {[column_x 8] + 4.8}]
 foreach tier {1 2} {
     set b $tier_base($tier)
     rect metal1 [expr {$vb_spine - 0.4}] [expr {$b + 6.55}] [expr {[column_x 16] + 6.5}] [expr {$b + 7.0}]
-    rect metal1 [expr {[column_x 1] - 6.5}] [expr {$b + 21.45}] [expr {$vcas_spine + 0.4}] [expr {$b + 22.0}]
 }
+set b $tier_base(1)
+rect metal1 $vcasa_left [expr {$b + 21.45}] [expr {$replica_left - 2.4}] [expr {$b + 22.0}]
+rect metal1 $replica_left [expr {$b + 21.45}] $replica_right [expr {$b + 22.0}]
+rect metal1 [expr {$replica_right + 2.4}] [expr {$b + 21.45}] [expr {$vcas_spine + 0.4}] [expr {$b + 22.0}]
+set b $tier_base(2)
+rect metal1 $vcasa_left [expr {$b + 21.45}] [expr {$vcas_spine + 0.4}] [expr {$b + 22.0}]
+set x [expr {$vcasa_left + 0.5}]
+rect metal2 [expr {$x - 0.16}] [expr {$tier_base(1) + 21.725}] [expr {$x + 0.16}] [expr {$tier_base(2) + 21.725}]
+via1 $x [expr {$tier_base(1) + 21.725}]
+via1 $x [expr {$tier_base(2) + 21.725}]
 rect metal1 [expr {$vb_spine - 0.4}] [expr {[row_y 1] + 5.9}] [expr {$vb_spine + 0.4}] [expr {$tier_base(2) + 7.0}]
 rect metal1 [expr {$vcas_spine - 0.4}] [expr {$tier_base(1) + 21.45}] [expr {$vcas_spine + 0.4}] [expr {$tier_base(2) + 22.0}]
 pin VB metal1 $vb_spine [expr {[row_y 4] + 2.0}]
-pin VCAS metal1 $vcas_spine [expr {$tier_base(1) + 30.0}]
+pin VCASA metal1 $vcas_spine [expr {$tier_base(1) + 30.0}]
+pin VCAS metal1 [expr {$replica_left + 0.5}] [expr {$tier_base(1) + 21.725}] 0.3
 
 # output buses: OUTN and OUTP of each tier on metal4, 7 um wide for up to
 # 8 mA, joined on metal5 through via arrays

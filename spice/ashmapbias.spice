@@ -12,7 +12,7 @@
 * ------------------------------------------------------------------------------
 xref   VDD VSS iref ref_amp ref_amp ashmap_ref
 xtrim  VDD VSS iref it TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRIM_HALF ashmap_trimdac
-xbias  VDD VDDIO VSS im vb vcas ashmap_casbias
+xbias  VDD VDDIO VSS im vb vcas vcasa ashmap_casbias
 xcmp   VDD VSS IREF_EXT S_HOLD CMP_CLK CMP_OUT ashmap_cmp
 
 * ------------------------------------------------------------------------------
@@ -40,12 +40,12 @@ xcore VDD VSS OUTP OUTN vb vcas it im RANGE IREF_EXT
 + gb41 gb40 gb39 gb38 gb37 gb36 gb35 gb34 gb33 gb32 gb31 gb30 gb29 gb28
 + gb27 gb26 gb25 gb24 gb23 gb22 gb21 gb20 gb19 gb18 gb17 gb16 gb15 gb14
 + gb13 gb12 gb11 gb10 gb9 gb8 gb7 gb6 gb5 gb4 gb3 gb2 gb1 gb0
-+ ashmap_core
-xbinary_a VSS OUTP OUTN vb vcas
++ vcasa ashmap_core
+xbinary_a VSS OUTP OUTN vb vcasa
 + ta23 ta22 ta21 ta20 ta19 ta18 ta17 ta16 ta15 ta14 ta13 ta12
 + ta11 ta10 ta9 ta8 ta7 ta6 ta5 ta4 ta3 ta2 ta1 ta0
 + ashmap_binary
-xbinary_b VSS OUTP OUTN vb vcas
+xbinary_b VSS OUTP OUTN vb vcasa
 + tb23 tb22 tb21 tb20 tb19 tb18 tb17 tb16 tb15 tb14 tb13 tb12
 + tb11 tb10 tb9 tb8 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0
 + ashmap_binary

@@ -16,23 +16,23 @@ C {ipin.sym} -600 -210 0 0 {name=p lab=VB}
 C {ipin.sym} -600 -180 0 0 {name=p lab=VCAS}
 C {ipin.sym} -600 -150 0 0 {name=p lab=G[23:0]}
 T {4 unit cell} 0 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 550 0 0 {name=MB4H1P L=2 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 550 0 0 {name=MB4H1P L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 520 0 1 {name=p lab=cp4h1}
 C {lab_pin.sym} -20 550 0 0 {name=p lab=VB}
 C {lab_pin.sym} 20 580 0 1 {name=p lab=VSS}
 C {lab_pin.sym} 20 550 0 1 {name=p lab=VSS}
-T {keep-alive, a quarter of the half} 60 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 150 550 0 0 {name=MB4H2P L=2 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {keep-alive, 5/24 of the half} 60 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 150 550 0 0 {name=MB4H2P L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 170 520 0 1 {name=p lab=cp4h2}
 C {lab_pin.sym} 130 550 0 0 {name=p lab=VB}
 C {lab_pin.sym} 170 580 0 1 {name=p lab=VSS}
 C {lab_pin.sym} 170 550 0 1 {name=p lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 550 0 0 {name=MB4H1N L=2 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 550 0 0 {name=MB4H1N L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 520 0 1 {name=p lab=cn4h1}
 C {lab_pin.sym} 280 550 0 0 {name=p lab=VB}
 C {lab_pin.sym} 320 580 0 1 {name=p lab=VSS}
 C {lab_pin.sym} 320 550 0 1 {name=p lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 450 550 0 0 {name=MB4H2N L=2 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 450 550 0 0 {name=MB4H2N L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 470 520 0 1 {name=p lab=cn4h2}
 C {lab_pin.sym} 430 550 0 0 {name=p lab=VB}
 C {lab_pin.sym} 470 580 0 1 {name=p lab=VSS}
@@ -78,23 +78,23 @@ C {lab_pin.sym} 280 400 0 0 {name=p lab=VB}
 C {lab_pin.sym} 320 430 0 1 {name=p lab=VSS}
 C {lab_pin.sym} 320 400 0 1 {name=p lab=VSS}
 T {2 unit cell} 1000 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 550 0 0 {name=MB2H1P L=2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 550 0 0 {name=MB2H1P L=2 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 520 0 1 {name=p lab=cp2h1}
 C {lab_pin.sym} 980 550 0 0 {name=p lab=VB}
 C {lab_pin.sym} 1020 580 0 1 {name=p lab=VSS}
 C {lab_pin.sym} 1020 550 0 1 {name=p lab=VSS}
-T {keep-alive, a quarter of the half} 1060 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1150 550 0 0 {name=MB2H2P L=2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {keep-alive, 5/24 of the half} 1060 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1150 550 0 0 {name=MB2H2P L=2 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1170 520 0 1 {name=p lab=cp2h2}
 C {lab_pin.sym} 1130 550 0 0 {name=p lab=VB}
 C {lab_pin.sym} 1170 580 0 1 {name=p lab=VSS}
 C {lab_pin.sym} 1170 550 0 1 {name=p lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 550 0 0 {name=MB2H1N L=2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 550 0 0 {name=MB2H1N L=2 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 520 0 1 {name=p lab=cn2h1}
 C {lab_pin.sym} 1280 550 0 0 {name=p lab=VB}
 C {lab_pin.sym} 1320 580 0 1 {name=p lab=VSS}
 C {lab_pin.sym} 1320 550 0 1 {name=p lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1450 550 0 0 {name=MB2H2N L=2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1450 550 0 0 {name=MB2H2N L=2 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1470 520 0 1 {name=p lab=cn2h2}
 C {lab_pin.sym} 1430 550 0 0 {name=p lab=VB}
 C {lab_pin.sym} 1470 580 0 1 {name=p lab=VSS}
@@ -140,13 +140,13 @@ C {lab_pin.sym} 1280 400 0 0 {name=p lab=VB}
 C {lab_pin.sym} 1320 430 0 1 {name=p lab=VSS}
 C {lab_pin.sym} 1320 400 0 1 {name=p lab=VSS}
 T {1 unit cell, whole} 2000 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 550 0 0 {name=MB1P L=2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 550 0 0 {name=MB1P L=2 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 520 0 1 {name=p lab=cp1}
 C {lab_pin.sym} 1980 550 0 0 {name=p lab=VB}
 C {lab_pin.sym} 2020 580 0 1 {name=p lab=VSS}
 C {lab_pin.sym} 2020 550 0 1 {name=p lab=VSS}
-T {keep-alive, a quarter of the half} 2060 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2150 550 0 0 {name=MB1N L=2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {keep-alive, 5/24 of the half} 2060 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2150 550 0 0 {name=MB1N L=2 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2170 520 0 1 {name=p lab=cn1}
 C {lab_pin.sym} 2130 550 0 0 {name=p lab=VB}
 C {lab_pin.sym} 2170 580 0 1 {name=p lab=VSS}

@@ -81,3 +81,19 @@ C {lab_pin.sym} 1180 -150 0 0 {name=p lab=VDD}
 C {lab_pin.sym} 1220 -180 0 1 {name=p lab=VCAS}
 C {lab_pin.sym} 1220 -150 0 1 {name=p lab=VCAS}
 T {clamp, conducts once VCAS passes VDD + |VTP|} 1260 -130 0 0 0.2 0.2 {}
+T {array cascode bias} 1500 -60 0 0 0.3 0.3 {}
+T {The array's cascodes sit one low-VT VSG above VDD, so that each on switch stays in saturation
+and its leg's source node settles without dragging the half's common source h.} 1500 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -300 0 0 {name=MPA L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1520 -270 0 1 {name=p lab=VCASA}
+C {lab_pin.sym} 1480 -300 0 0 {name=p lab=pb}
+C {lab_pin.sym} 1520 -330 0 1 {name=p lab=VDDIO}
+C {lab_pin.sym} 1520 -300 0 1 {name=p lab=VDDIO}
+T {one unit from the VDDIO mirror} 1560 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -150 0 0 {name=MDA L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 -120 0 1 {name=p lab=VDD}
+C {lab_pin.sym} 1480 -150 0 0 {name=p lab=VDD}
+C {lab_pin.sym} 1520 -180 0 1 {name=p lab=VCASA}
+C {lab_pin.sym} 1520 -150 0 1 {name=p lab=VCASA}
+T {low-VT diode to VDD, about 0.55 V at one unit; wide for a small VOV} 1560 -130 0 0 0.2 0.2 {}
+C {opin.sym} -300 -190 0 0 {name=p lab=VCASA}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -120 -20 120 -20 {}
-L 4 -120 120 120 120 {}
-L 4 -120 -20 -120 120 {}
-L 4 120 -20 120 120 {}
+L 4 -120 140 120 140 {}
+L 4 -120 -20 -120 140 {}
+L 4 120 -20 120 140 {}
 B 5 -142.5 -2.5 -137.5 2.5 {name=VDD dir=inout}
 L 4 -140 0 -120 0 {}
 T {VDD} -115 -6 0 0 0.2 0.2 {}
@@ -29,5 +29,8 @@ T {VB} -115 74 0 0 0.2 0.2 {}
 B 5 -142.5 97.5 -137.5 102.5 {name=VCAS dir=out}
 L 4 -140 100 -120 100 {}
 T {VCAS} -115 94 0 0 0.2 0.2 {}
-T {@symname} -60 130 0 0 0.25 0.25 {}
+B 5 -142.5 117.5 -137.5 122.5 {name=VCASA dir=out}
+L 4 -140 120 -120 120 {}
+T {VCASA} -115 114 0 0 0.2 0.2 {}
+T {@symname} -60 150 0 0 0.25 0.25 {}
 T {@name} -60 -40 0 0 0.25 0.25 {}

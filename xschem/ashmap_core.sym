@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -120 -20 120 -20 {}
-L 4 -120 240 120 240 {}
-L 4 -120 -20 -120 240 {}
-L 4 120 -20 120 240 {}
+L 4 -120 260 120 260 {}
+L 4 -120 -20 -120 260 {}
+L 4 120 -20 120 260 {}
 B 5 -142.5 -2.5 -137.5 2.5 {name=VDD dir=inout}
 L 4 -140 0 -120 0 {}
 T {VDD} -115 -6 0 0 0.2 0.2 {}
@@ -47,5 +47,8 @@ T {GA[55:0]} -115 194 0 0 0.2 0.2 {}
 B 5 -142.5 217.5 -137.5 222.5 {name=GB[55:0] dir=0]:in}
 L 4 -140 220 -120 220 {}
 T {GB[55:0]} -115 214 0 0 0.2 0.2 {}
-T {@symname} -60 250 0 0 0.25 0.25 {}
+B 5 -142.5 237.5 -137.5 242.5 {name=VCASA dir=in}
+L 4 -140 240 -120 240 {}
+T {VCASA} -115 234 0 0 0.2 0.2 {}
+T {@symname} -60 270 0 0 0.25 0.25 {}
 T {@name} -60 -40 0 0 0.25 0.25 {}

@@ -67,10 +67,10 @@ XTRIM  VDD VSS IREF IT  TRIM4 TRIM3 VDD VSS VSS  VSS  ashmap_trimdac
 XCORE  VDD VSS OUTP OUTN VB VCAS IT IM RANGE S_CORE
 + VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD
 + VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD
-+ ashmap_core
++ vcasa ashmap_core
 XROP   VDDIO OUTP  sky130_fd_pr__res_generic_po W=1 L=1
 XRON   VDDIO OUTN  sky130_fd_pr__res_generic_po W=1 L=1
-XCAS   VDD VDDIO VSS IM VB VCAS  ashmap_casbias
+XCAS   VDD VDDIO VSS IM VB VCAS VCASA  ashmap_casbias
 
 * replica current probe
 VSENSE S  S_CORE  0

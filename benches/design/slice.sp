@@ -57,15 +57,15 @@ xclk2   lo_q  clk_d clk2   vdd 0 ashmap_clkbuf
 xcell_a a3 as clk1 clk2 lo_a lob_a ga7 ga6 ga5 ga4 ga3 ga2 ga1 ga0 vdd 0 ashmap_cell_logic
 xcell_b b3 bs clk1 clk2 lo_b lob_b gb7 gb6 gb5 gb4 gb3 gb2 gb1 gb0 vdd 0 ashmap_cell_logic
 
-xbias  vdd vddio 0 im vb vcas ashmap_casbias
+xbias  vdd vddio 0 im vb vcas vcasa ashmap_casbias
 xcore  vdd 0 outp outn vb vcas it im range iref_ext
 + 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on
 + ga7 ga6 ga5 ga4 ga3 ga2 ga1 ga0
 + 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on
 + gb7 gb6 gb5 gb4 gb3 gb2 gb1 gb0
-+ ashmap_core
-xbin_a  0 outp outn vb vcas 0 0 0 0 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on ashmap_binary
-xbin_b  0 outp outn vb vcas 0 0 0 0 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on ashmap_binary
++ vcasa ashmap_core
+xbin_a  0 outp outn vb vcasa 0 0 0 0 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on ashmap_binary
+xbin_b  0 outp outn vb vcasa 0 0 0 0 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on ashmap_binary
 
 * ------------------------------------------------------------------------------
 * Lumped loads

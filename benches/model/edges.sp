@@ -80,7 +80,7 @@ vsense_n outn vddio 0
 * ==============================================================================
 xref    vdd 0 iref ref_amp ref_amp ashmap_ref
 xtrim   vdd 0 iref it trim4 trim3 trim2 trim1 trim0 trim_half ashmap_trimdac
-xbias   vdd vddio 0 im vb vcas ashmap_casbias
+xbias   vdd vddio 0 im vb vcas vcasa ashmap_casbias
 
 xlo_i   lo_i  vdd   lo_a   vdd 0 ashmap_lobuf
 xlo_ib  lo_ib vdd   lob_a  vdd 0 ashmap_lobuf
@@ -97,9 +97,9 @@ xcore  vdd 0 outp outn vb vcas it im range iref_ext
 + ga7 ga6 ga5 ga4 ga3 ga2 ga1 ga0
 + 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on
 + gb7 gb6 gb5 gb4 gb3 gb2 gb1 gb0
-+ ashmap_core
-xbin_a  0 outp outn vb vcas 0 0 0 0 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on ashmap_binary
-xbin_b  0 outp outn vb vcas 0 0 0 0 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on ashmap_binary
++ vcasa ashmap_core
+xbin_a  0 outp outn vb vcasa 0 0 0 0 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on ashmap_binary
+xbin_b  0 outp outn vb vcasa 0 0 0 0 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on ashmap_binary
 
 * ------------------------------------------------------------------------------
 * Lumped loads
