@@ -97,3 +97,8 @@ C {lab_pin.sym} 1520 -180 0 1 {name=p lab=VCASA}
 C {lab_pin.sym} 1520 -150 0 1 {name=p lab=VCASA}
 T {low-VT diode to VDD, about 0.55 V at one unit; wide for a small VOV} 1560 -130 0 0 0.2 0.2 {}
 C {opin.sym} -300 -190 0 0 {name=p lab=VCASA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -150 0 0 {name=CVA model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -180 0 0 {name=p lab=VCASA}
+C {lab_pin.sym} 1800 -120 0 0 {name=p lab=VSS}
+T {3.2 pF decoupling. Each edge kicks the line through the cascodes' gates,
+and without it one word's edges move the other's current (image -52 dBc at tt).} 1840 -170 0 0 0.2 0.2 {}
