@@ -27,7 +27,9 @@ netlists: $(NETLISTS)
 # of the wrong direction while the netlist is complete. That one error is let
 # through. A symbol that xschem cannot find gives exit 0, a "Symbol not found"
 # line in the log and a MISSING comment in place of the instance, so the log
-# and the netlist are both read.
+# and the netlist are both read. The log prints each schematic's full path, so
+# the error pattern keeps its capital or small E and a clone whose path holds
+# "mirror" is not failed.
 BUS_PIN_ERROR := ^Error: Symbol [^ ]*\.sym: Unmatched subcircuit schematic pin direction: [A-Za-z0-9_]+\[[0-9]+\](,[A-Za-z0-9_]+\[[0-9]+\])*$$
 
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
@@ -37,7 +39,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -l $(abspath $(@:.spice=.log)) \
 	    --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(abspath xschem)' \
 	    -o $(abspath $(@D)) -N $(@F) $< </dev/null >$(@:.spice=.out) 2>&1 || status=$$?; \
-	cat $(@:.spice=.log) $(@:.spice=.out) 2>/dev/null | grep -E 'rror|not found|MISSING' \
+	cat $(@:.spice=.log) $(@:.spice=.out) 2>/dev/null | grep -E '[Ee]rror|ERROR|not found|MISSING' \
 	    | grep -v -E '$(BUS_PIN_ERROR)' >$(@:.spice=.err); \
 	fail=""; \
 	if [ $$status -ne 0 ] && [ $$status -ne 10 ]; then fail="xschem exit $$status"; fi; \
