@@ -73,8 +73,8 @@ device switch sky130::sky130_fd_pr__nfet_01v8 switch w 4 l 0.15 nf 1 guard 0 top
 device cascode sky130::sky130_fd_pr__nfet_g5v0d10v5 cascode w 20 l 0.5 nf 1 guard 0 topc 0
 # replica cascode 40/0.5; its 8/0.15 switch is two quad switches
 device repcascode sky130::sky130_fd_pr__nfet_g5v0d10v5 repcascode w 20 l 0.5 nf 2 guard 0 topc 0
-# range mirror unit, low-VT 44/2 as four fingers of 11
-device mirror sky130::sky130_fd_pr__pfet_01v8_lvt mirror w 11 l 2 nf 4 guard 0 botc 0
+# range mirror unit, low-VT 88/4 as four fingers of 22
+device mirror sky130::sky130_fd_pr__pfet_01v8_lvt mirror w 22 l 4 nf 4 guard 0 botc 0
 # range switch 4/0.15
 device rangesw sky130::sky130_fd_pr__pfet_01v8 rangesw w 4 l 0.15 nf 1 guard 0 topc 0
 # range inverter, the sizes of the kit's inv_1
@@ -399,62 +399,69 @@ pin OUTN metal5 [expr {[column_x 16] + 10.0}] [expr {$tier_base(2) - 2.0}]
 # ro5, ro6, ro1, ro7, dummy. The fixed pair, the switched six and the input
 # share the row's centre.
 set order {dummy 2 0 3 4 in 5 6 1 7 dummy}
-set mirror_pitch 11.0
-set mirror_y -26.0
+set mirror_pitch 19.0
+set mirror_y -31.5
 set mirror_x0 [expr {[column_x 8.5] - 5 * $mirror_pitch}]
-set switch_y -41.0
+set switch_y -52.0
+
+# unit geometry: strip pitch (gate length and contact strip), top of the strips
+set finger 4.29
+set mirror_top [expr {$mirror_y + 10.82}]
 
 proc mirror_x {k} { global mirror_x0 mirror_pitch; return [expr {$mirror_x0 + $k * $mirror_pitch}] }
 
 set first [mirror_x 0]
 set last [mirror_x 10]
-rect nwell [expr {$first - 6.5}] [expr {$switch_y - 3.6}] [expr {$last + 6.5}] [expr {$mirror_y + 7.6}]
-tap nsd nsc [expr {$first - 5.5}] [expr {$mirror_y + 6.55}] [expr {$last + 4.3}] [expr {$mirror_y + 7.1}]
-rect metal1 [expr {$first - 5.5}] [expr {$mirror_y + 6.55}] [expr {$last + 4.3}] [expr {$mirror_y + 7.1}]
+set edge [expr {2 * $finger}]
+rect nwell [expr {$first - $edge - 1.92}] [expr {$switch_y - 3.6}] [expr {$last + $edge + 1.92}] [expr {$mirror_top + 2.28}]
+tap nsd nsc [expr {$first - $edge - 0.92}] [expr {$mirror_top + 1.23}] [expr {$last + $edge - 0.28}] [expr {$mirror_top + 1.78}]
+rect metal1 [expr {$first - $edge - 0.92}] [expr {$mirror_top + 1.23}] [expr {$last + $edge - 0.28}] [expr {$mirror_top + 1.78}]
 
 # second well tap between the mirror and the switches, tied to the VDD spine
-tap nsd nsc [expr {$first - 5.5}] [expr {$switch_y + 5.75}] [expr {$last + 4.3}] [expr {$switch_y + 6.3}]
-rect metal1 [expr {$vdd_spine - 0.2}] [expr {$switch_y + 5.75}] [expr {$last + 4.3}] [expr {$switch_y + 6.3}]
+tap nsd nsc [expr {$first - $edge - 0.92}] [expr {$switch_y + 5.75}] [expr {$last + $edge - 0.28}] [expr {$switch_y + 6.3}]
+rect metal1 [expr {$vdd_spine - 0.2}] [expr {$switch_y + 5.75}] [expr {$last + $edge - 0.28}] [expr {$switch_y + 6.3}]
 via1 $vdd_spine [expr {$switch_y + 6.02}]
 
 # gates: one bar over the nine active units
-rect metal1 [expr {[mirror_x 1] - 4.415}] [expr {$mirror_y + 5.5}] [expr {[mirror_x 9] + 4.415}] [expr {$mirror_y + 5.8}]
-pin IT metal1 [mirror_x 5] [expr {$mirror_y + 5.65}]
+rect metal1 [expr {[mirror_x 1] - $edge + 0.165}] [expr {$mirror_top + 0.18}] [expr {[mirror_x 9] + $edge - 0.165}] [expr {$mirror_top + 0.48}]
+pin IT metal1 [mirror_x 5] [expr {$mirror_top + 0.33}]
 
 # VDD line through the sources, out to the VDD spine
 set vdd_y [expr {$mirror_y + 4.0}]
-rect metal2 [expr {$vdd_spine - 0.2}] [expr {$vdd_y - 0.16}] [expr {$last + 4.8}] [expr {$vdd_y + 0.16}]
+rect metal2 [expr {$vdd_spine - 0.2}] [expr {$vdd_y - 0.16}] [expr {$last + $edge + 0.22}] [expr {$vdd_y + 0.16}]
 rect metal2 [expr {$vdd_spine - 0.2}] [expr {$vdd_y - 0.16}] [expr {$vdd_spine + 0.2}] [expr {$tier_base(1) + 0.56}]
-pin VDD metal2 [expr {$first - 8.0}] $vdd_y
+pin VDD metal2 [expr {$first - $edge - 3.42}] $vdd_y
+
+# strips to the gate bar or the top tap
+proc strap {x} {
+    global mirror_top
+    rect metal1 [expr {$x - 0.115}] [expr {$mirror_top - 0.12}] [expr {$x + 0.115}] [expr {$mirror_top + 0.28}]
+}
 
 for {set k 0} {$k < 11} {incr k} {
     set x [mirror_x $k]
     set unit [lindex $order $k]
     place $cell(mirror) $x $mirror_y
-    foreach sx {-4.58 0 4.58} { via1 [expr {$x + $sx}] $vdd_y }
+    foreach n {-2 0 2} { via1 [expr {$x + $n * $finger}] $vdd_y }
 
     if {$unit eq "dummy"} {
         # every terminal on VDD
-        rect metal1 [expr {$x - 4.7}] [expr {$mirror_y + 5.5}] [expr {$x + 4.7}] [expr {$mirror_y + 7.1}]
-        foreach sx {-4.58 -2.29 0 2.29 4.58} {
-            rect metal1 [expr {$x + $sx - 0.115}] [expr {$mirror_y + 5.2}] [expr {$x + $sx + 0.115}] [expr {$mirror_y + 5.6}]
-        }
-        foreach sx {-2.29 2.29} { via1 [expr {$x + $sx}] $vdd_y }
+        rect metal1 [expr {$x - $edge - 0.12}] [expr {$mirror_top + 0.18}] [expr {$x + $edge + 0.12}] [expr {$mirror_top + 1.78}]
+        foreach n {-2 -1 0 1 2} { strap [expr {$x + $n * $finger}] }
+        foreach n {-1 1} { via1 [expr {$x + $n * $finger}] $vdd_y }
         continue
     }
     if {$unit eq "in"} {
         # diode
-        foreach sx {-2.29 2.29} {
-            rect metal1 [expr {$x + $sx - 0.115}] [expr {$mirror_y + 5.2}] [expr {$x + $sx + 0.115}] [expr {$mirror_y + 5.6}]
-        }
+        foreach n {-1 1} { strap [expr {$x + $n * $finger}] }
         continue
     }
 
     # output drains joined and taken down to the switches on metal3
     set y [expr {$mirror_y - 2.0}]
-    rect metal2 [expr {$x - 2.45}] [expr {$y - 0.16}] [expr {$x + 2.45}] [expr {$y + 0.16}]
-    via1 [expr {$x - 2.29}] $y
-    via1 [expr {$x + 2.29}] $y
+    rect metal2 [expr {$x - $finger - 0.16}] [expr {$y - 0.16}] [expr {$x + $finger + 0.16}] [expr {$y + 0.16}]
+    via1 [expr {$x - $finger}] $y
+    via1 [expr {$x + $finger}] $y
     via2 $x $y
     rect metal3 [expr {$x - 0.2}] [expr {$switch_y - 1.4}] [expr {$x + 0.2}] $y
     via2 $x [expr {$switch_y - 1.2}]
@@ -484,16 +491,16 @@ for {set k 0} {$k < 11} {incr k} {
 set sw_left [expr {[mirror_x 1] - 2.2}]
 set sw_right [expr {[mirror_x 9] + 2.2}]
 rect metal2 $sw_left [expr {$switch_y - 0.16}] $sw_right [expr {$switch_y + 0.16}]
-rect metal2 $sw_left [expr {$switch_y + 1.04}] [expr {$last + 5.5}] [expr {$switch_y + 1.36}]
+rect metal2 $sw_left [expr {$switch_y + 1.04}] [expr {$last + $edge + 0.92}] [expr {$switch_y + 1.36}]
 rect metal2 [expr {$first - 2.0}] [expr {$switch_y - 2.96}] $sw_right [expr {$switch_y - 2.64}]
 rect metal3 [expr {$first - 4.0}] [expr {$switch_y - 2.34}] $sw_right [expr {$switch_y - 1.94}]
-rect metal1 [expr {$first - 5.0}] [expr {$switch_y - 4.1}] [expr {$last + 5.6}] [expr {$switch_y - 3.6}]
+rect metal1 [expr {$first - $edge - 0.42}] [expr {$switch_y - 4.1}] [expr {$last + $edge + 1.02}] [expr {$switch_y - 3.6}]
 pin IM metal2 [mirror_x 5] $switch_y
 pin RANGE metal3 [expr {$first - 3.8}] [expr {$switch_y - 2.14}]
 
 # dump and switch-row ground up to the array's ground
-via1 [expr {$last + 5.3}] [expr {$switch_y + 1.2}]
-rect metal1 [expr {$last + 5.0}] [expr {$switch_y - 4.1}] [expr {$last + 5.6}] [expr {$array_bottom - 1.5}]
+via1 [expr {$last + $edge + 0.72}] [expr {$switch_y + 1.2}]
+rect metal1 [expr {$last + $edge + 0.42}] [expr {$switch_y - 4.1}] [expr {$last + $edge + 1.02}] [expr {$array_bottom - 1.5}]
 
 # range inverter under the first dummy: PMOS in the well, NMOS below it
 set xi [expr {$first - 1.0}]
