@@ -67,7 +67,9 @@ proc device {name args} {
 device unit sky130::sky130_fd_pr__nfet_01v8 unit w 12 l 4 nf 2 guard 0 botc 0
 # keep-alive source, 10/2, 5/24 of a half
 device keep sky130::sky130_fd_pr__nfet_01v8 keep w 10 l 2 nf 1 guard 0 topc 0
-# quad switch, 4/0.15
+# quad switch, 4/0.5 for matching in the zero state
+device quad sky130::sky130_fd_pr__nfet_01v8 quad w 4 l 0.5 nf 1 guard 0 topc 0
+# replica switch, 4/0.15
 device switch sky130::sky130_fd_pr__nfet_01v8 switch w 4 l 0.15 nf 1 guard 0 topc 0
 # cascode, thick oxide 20/0.5
 device cascode sky130::sky130_fd_pr__nfet_g5v0d10v5 cascode w 20 l 0.5 nf 1 guard 0 topc 0
@@ -291,21 +293,21 @@ proc tile {c tier word k half} {
 
     # quad: P1 and P2 on the cp side, N1 and N2 mirrored on the cn side, so
     # that h couples equally into both legs. Sources outer on h.
-    set u {-4.5 1.5 -1.5 4.5}
+    set u {-4.3 1.5 -1.5 4.3}
     for {set i 0} {$i < 4} {incr i} {
         set ui [lindex $u $i]
         set x [expr {$xc + $s * $ui}]
-        set outer [expr {$ui < 0 ? -0.22 : 0.22}]
-        place $cell(switch) $x [expr {$b + 3.0}]
+        set outer [expr {$ui < 0 ? -0.39 : 0.39}]
+        place $cell(quad) $x [expr {$b + 3.0}]
         set bit [expr {8 * $k + 4 * ($half - 1) + $i}]
         rect metal1 [expr {$x - 0.22}] [expr {$b + 0.765}] [expr {$x + 0.22}] [expr {$b + 0.995}]
         pin G${word}\[$bit\] metal1 $x [expr {$b + 0.88}] 0.2
         via1 [expr {$x + $s * $outer}] [expr {$b + 2.2}]
         via1 [expr {$x - $s * $outer}] [expr {$b + 3.2}]
     }
-    rect metal2 [expr {$xc - $s * 4.88}] [expr {$b + 2.04}] [expr {$xc + $s * 4.88}] [expr {$b + 2.36}]
-    rect metal2 [expr {$xc - $s * 4.44}] [expr {$b + 3.04}] [expr {$xc - $s * 1.12}] [expr {$b + 3.36}]
-    rect metal2 [expr {$xc + $s * 1.12}] [expr {$b + 3.04}] [expr {$xc + $s * 4.44}] [expr {$b + 3.36}]
+    rect metal2 [expr {$xc - $s * 5.05}] [expr {$b + 2.04}] [expr {$xc + $s * 5.05}] [expr {$b + 2.36}]
+    rect metal2 [expr {$xc - $s * 4.44}] [expr {$b + 3.04}] [expr {$xc - $s * 0.95}] [expr {$b + 3.36}]
+    rect metal2 [expr {$xc + $s * 0.95}] [expr {$b + 3.04}] [expr {$xc + $s * 4.44}] [expr {$b + 3.36}]
     via2 $end($net) [expr {$b + 2.2}]
 
     # cp and cn risers
