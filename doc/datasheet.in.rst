@@ -21,6 +21,10 @@ StrongARM comparator compares an 8-unit replica with IREF_EXT on node S. Each
 cell's source is split in two halves whose data change a quarter LO period
 apart, which nulls the hold image of four-period words. Each half has its own
 cascode pair, its own keep-alive current and four identical switch drivers.
+The array's cascodes take VCASA, one low-VT VSG above VDD, so that every
+conducting quad switch stays in saturation and each half's common source
+stays still when the LO steers its current. The replica's cascode keeps VCAS,
+because its drain is the sense node at the comparator's trip level.
 
 The figures below come from the sign-off run of revision {revision}. The array
 core (ashmap_core) is simulated from its extracted layout, with capacitance
@@ -35,7 +39,7 @@ The diagram shows the current chain, the array and the logic beside it.
 
 ::
 
-    reference --IREF--> trim DAC --IT--> range mirror --IM--> cascode bias --VB,VCAS--> cell array --> OUTP, OUTN
+    reference --IREF--> trim DAC --IT--> range mirror --IM--> cascode bias --VB,VCAS,VCASA--> cell array --> OUTP, OUTN
     (PTAT+CTAT)         (5 bit)          (RANGE)              generator                 word A, word B
                            ^                                                           replica --> S
                            | TRIM[4:0], TRIM_HALF                                          |
@@ -292,6 +296,6 @@ The drift bench trims at 27 C and holds the code at -40 and 125 C.
 ==========
 
 The array core is drawn by one Magic script, is DRC-clean and LVS-matched, and
-measures 230 by 333 um.
+measures 230 by 344 um.
 
 .. image:: ashmap_core_layout.png

@@ -868,3 +868,85 @@ trim code 12 with the half LSB), run again with a tighter reltol.
        against 32.6 minutes for the model before it in the sign-off of
        8eeda8a, on a machine that ran every unchanged bench 1.5 to 1.9 times
        as long.
+
+2.13 Margins of the RF loss and the range ratio
+-----------------------------------------------
+
+The RF loss was taken apart on the leg deck (benches/design/leg.sp): one half
+of a cell steered at the LO through its own switch drivers, with the
+extracted wiring of h (85 fF) and of each cascode source (11.5 fF) lumped in.
+Its loss is the fundamental of the differential current against the ideal
+square wave of the static half current, low range. Each figure below is a
+run of that deck at tt unless a corner is named, with VCAS forced to the
+value given where the row says so. The extracted-core figures come from
+`signoff sim` runs of the image, ratio, whole and power benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the cascodes on VCAS (1.54 V at tt) the leg deck lost 0.56 dB,
+       0.69 dB at ff_hot. Without the wiring of h it lost 0.42 dB, without
+       that of the cascode sources 0.40 dB, without both 0.28 dB. Narrower
+       cascodes made it worse (0.62 dB at 10 um, 0.77 dB at 6 um), and so
+       did a wider one (0.68 dB at 40 um) or wider quad switches (0.71 dB
+       at 8 um).
+     - The conducting quad switch is in triode (20 mV across it), so h
+       follows its leg's cascode source. The leg that turns on sits 92 mV
+       above the on level, because it carried only the keep-alive current,
+       and when its switch closes h shares charge with it and rises. Both
+       nodes must then fall together through the cascode's gm, a time
+       constant of a few hundred picoseconds on 150 fF or more, which is the
+       slow tail of each edge.
+     - The array's cascodes take a bias of their own, VCASA, from one unit
+       into a low-VT PMOS diode (8/0.5 um) to VDD, about VDD + 0.59 V. The
+       on switch is then in saturation (0.38 V across it at tt), h is set by
+       the switch's gate and stays still, and only the cascode source's own
+       capacitance moves. With a fixed VCAS the loss fell to 0.41, 0.20,
+       0.12 and 0.11 dB at 1.8, 2.0, 2.2 and 2.4 V. The replica's cascode
+       keeps VCAS, because its drain is the sense node at the trip level,
+       and so does the master stack's, whose drain is VB. The keep-alive
+       went from a quarter to 5/24 of a half (W 12 to 10 um), which brought
+       power at tt to 43.51 mW (44.70 mW before). With the quad switches of
+       the row below the leg deck read -0.065 dB at tt and -0.012 dB at
+       ff_hot.
+   * - The image bench at tt on the new bias read -52.2 dBc in the low range
+       (-58.0 dBc before), while its wanted sideband came within 0.033 dB of
+       the static full scale in both ranges (0.327 and 0.094 dB before).
+     - The new VCASA line had no capacitance but the cascodes' gates. Each
+       edge of one word kicks the line through its cascodes' gate-source
+       capacitance and moves the current of the other word's cells.
+     - 3.2 pF of MIM capacitance on VCASA in the bias generator. A copy of
+       the same image run with it read -64.4 dBc and 0.033 dB. The image
+       bench at ff_hot then read -56.4 and -62.9 dBc and 0.059 and
+       0.048 dB (low and high range).
+   * - On the new bias the range ratio at ss_cold spread from 3.889 to
+       4.071 over its 30 samples (ratio bench), against 3.928 to 4.073
+       before. The range mirror had just been drawn at 88/4 um, four times
+       its gate area, which alone gave a sigma of 0.76 % (3.958 to 4.081).
+     - The ratio bench holds word B at a zero bit, which turns on P1 and
+       N1 of every half, and the split of each half between its legs offsets
+       the full scale. The offset is a larger share of the full scale in the
+       low range, so it does not cancel in the ratio. In triode the split
+       was set by the cascodes' mismatch (0.026 % of the half a millivolt of
+       switch offset at ss_cold), with saturated switches by the switches'
+       own (0.59 % a millivolt), like a differential pair. Sample by sample
+       runs with mismatch in parts of the circuit only gave the range mirror
+       a share of 0.46 % before and 0.22 % after its redraw, and the master
+       stack almost none, so the earlier reading of section 2.1 (the master
+       stack against the array) is not borne out.
+     - The quad switches were lengthened from 0.15 to 0.5 um at the same
+       width, which cuts their offset by about 1.8 and their split by a
+       further quarter. The ratio at ss_cold then spread from 3.946 to 4.005
+       (sigma 0.40 %), at tt from 3.938 to 3.982 (0.32 %) and at ff_hot
+       from 3.959 to 3.994 (0.22 %). The nominal ratio fell to 3.958 at tt
+       (4.005 before): the units' drains now sit at h, about 0.9 V in the low
+       range and lower in the high range, against the master stack's 0.5 V,
+       and the units' output conductance turns that into a gain that
+       differs between the ranges. The 3-sigma row holds, with about 0.006
+       to spare at ss_cold and tt. A zero bit that steers the first half to
+       P and the second to N, instead of splitting both, would remove the
+       split altogether; it changes the cell logic and was not made.

@@ -13,7 +13,7 @@
 .param wcas   = 20
 .param wkeep  = 10
 .param wquad  = 4
-.param lquad  = 0.15
+.param lquad  = 0.5
 .param wdiode = 8
 .param c_h    = 85f
 .param c_cs   = 11.5f

@@ -15,14 +15,18 @@ period apart, which nulls the hold image that four-period words would
 otherwise put at -36 dBc for a tone at LO/32. Each half has its own cascode
 pair and four identical switch drivers, and each leg keeps a small
 keep-alive current, so that the second half responds as a delayed copy of
-the first. Both data clocks are LO phases gated by a CLK_D window, so their
-quarter-period offset does not depend on where CLK_D's edges fall.
+the first. The array's cascodes take their own bias, VCASA, one low-VT VSG
+above VDD, which holds every conducting quad switch in saturation. Each half's
+common source then stays still when the LO steers its current, and the legs
+settle in tens of picoseconds in both ranges. Both data clocks are LO phases
+gated by a CLK_D window, so their quarter-period offset does not depend on
+where CLK_D's edges fall.
 
 ## Block diagram
 
 ```
- ┌─────────┐ IREF ┌─────────┐ IT ┌────────┐ IM ┌─────────┐ VB,VCAS ┌────────────────────────┐ OUTP
- │reference├─────►│trim DAC ├───►│ range  ├───►│cascode  ├────────►│ cell array             ├──────► balun
+ ┌─────────┐ IREF ┌─────────┐ IT ┌────────┐ IM ┌─────────┐ VB,VCAS,┌────────────────────────┐ OUTP
+ │reference├─────►│trim DAC ├───►│ range  ├───►│cascode  ├─VCASA──►│ cell array             ├──────► balun
  │PTAT+CTAT│      │ 5 bit   │    │ mirror │    │bias gen │         │ word A: 7 thermo+3 bin ├──────► (bench)
  └─────────┘      └────▲────┘    └───▲────┘    └─────────┘         │ word B: 7 thermo+3 bin │ OUTN
                        │TRIM        │RANGE                        │ replica, 8 units ──► S │
@@ -131,8 +135,8 @@ first, wiring included. The replica takes the two centre columns. Above the
 array, each half's quad, keep-alive pair and cascode pair stand over one of
 its columns, word A in the first tier and word B in the second, and the two
 columns of each half are joined on a shielded metal4 line. The range mirror's
-nine units and two dummies are interdigitated in one row below the array,
-with its switches and the range inverter. The core measures 230 by 333 um.
+nine units (88/4 um each) and two dummies are interdigitated in one row below
+the array, with its switches and the range inverter. The core measures 230 by 344 um.
 
 ![Layout of ashmap_core](doc/ashmap_core_layout.png)
 
