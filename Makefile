@@ -13,7 +13,7 @@ NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout logic flow test clean stimulus bench-% crossed-% design-% model-records model-compare datasheet
+.PHONY: all netlists layout logic flow test clean stimulus bench-% crossed-% design-% model-records model-compare tones datasheet
 
 all: netlists layout logic
 
@@ -102,6 +102,15 @@ crossed-%: all
 # Design decks, which judge nothing
 design-%: all
 	signoff sim signoff/design/ashmapbias_design.toml $* -j $(JOBS) --corner $(CORNER) --out build/signoff/design-$*
+
+# The image bench's figures over the tones of ashmap.tones, at tt in both
+# ranges, each run from a copy of the image bench's own deck with its tone
+# bits swapped. Every run holds about 3 GB, so keep JOBS at 2 at most.
+TONES_OUT ?= build/tones
+tones: all
+	signoff sim $(CONFIG) image --corner tt -j $(JOBS)
+	$(PYTHON) -m ashmap.tones --corner tt --range 0 --run $(TONES_OUT) --jobs $(JOBS)
+	$(PYTHON) -m ashmap.tones --corner tt --range 1 --run $(TONES_OUT) --jobs $(JOBS)
 
 # ------------------------------------------------------------------------------
 # Generated stimuli

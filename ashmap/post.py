@@ -58,11 +58,15 @@ def sidebands(times, values, start, words=IMAGE_WORDS):
     return wanted, image
 
 
-def image(times, values):
+def image(times, values, words=IMAGE_WORDS, upper=True):
+    """Image bench figures. A lower tone's wanted sideband is at LO + fm."""
     start = LO_START["image"]
-    wanted, unwanted = sidebands(times, values, start + (FIRST_WORD + SETTLE) * TLO)
+    wanted, unwanted = sidebands(times, values, start + (FIRST_WORD + SETTLE) * TLO, words)
+    ideal_wanted = ideal.sidebands(words)[0 if upper else 1]
+    if not upper:
+        wanted, unwanted = unwanted, wanted
     static = abs(fourier.mean(times, values, start + STATIC_WINDOW[0], start + STATIC_WINDOW[1]))
-    expected = static * ideal.sidebands(IMAGE_WORDS)[0] / STATIC_UNITS
+    expected = static * ideal_wanted / STATIC_UNITS
     return {"image_dbc": fourier.db(unwanted / wanted),
             "wanted_ma": wanted * 1e3,
             "static_ma": static * 1e3,

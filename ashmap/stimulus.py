@@ -20,12 +20,18 @@ DECODER_DELAY = 100e-12
 STATIC_WORDS = (62, 0)
 
 
-def tone_words(radius=RADIUS, samples=SAMPLES):
-    """Mapped words (I+Q, Q-I) of one period of a tone at a 1/samples data rate."""
+def tone_words(radius=RADIUS, samples=SAMPLES, phase=0.0, upper=True):
+    """Mapped words (I+Q, Q-I) of one period of a tone at a 1/samples data rate.
+
+    phase (radians) is added to every sample's. An upper tone has Q = sin and
+    a lower one Q = -sin, which moves the wanted sideband from LO - fm to
+    LO + fm.
+    """
+    direction = 1 if upper else -1
     words = []
     for sample in range(samples):
-        phase = 2 * math.pi * sample / samples
-        i, q = round(radius * math.cos(phase)), round(radius * math.sin(phase))
+        angle = 2 * math.pi * sample / samples + phase
+        i, q = round(radius * math.cos(angle)), round(direction * radius * math.sin(angle))
         if abs(i) + abs(q) > 62:
             raise ValueError(f"sample {sample}: |I|+|Q| = {abs(i) + abs(q)} exceeds 62")
         words.append((i + q, q - i))
@@ -92,28 +98,37 @@ def bit_sources(words, lo_start, static=STATIC_WORDS):
     return lines
 
 
-def bits_text(name, lo_start, samples=SAMPLES):
-    words = tone_words(samples=samples)
+def tone_note(radius, phase, upper):
+    """Header line naming a tone other than the bench's own."""
+    if (radius, phase, upper) == (RADIUS, 0.0, True):
+        return []
+    return [f"* Radius {radius}, phase offset {math.degrees(phase):g} deg, {'upper' if upper else 'lower'} tone"]
+
+
+def bits_text(name, lo_start, samples=SAMPLES, radius=RADIUS, phase=0.0, upper=True):
+    words = tone_words(radius, samples, phase, upper)
     text = [f"* {name}  Decoded bit sources of a tone at LO/{4 * samples}",
             f"* Written by python3 -m ashmap.stimulus --bits with the LO starting at {lo_start * 1e6:g} us;",
-            "* edit that module, not this file.",
-            f"* Static words {STATIC_WORDS} while the LO is held, then (I+Q, Q-I) per data period:",
-            f"* {', '.join(f'({a},{b})' for a, b in words)}",
-            ""]
+            "* edit that module, not this file."]
+    text += tone_note(radius, phase, upper)
+    text += [f"* Static words {STATIC_WORDS} while the LO is held, then (I+Q, Q-I) per data period:",
+             f"* {', '.join(f'({a},{b})' for a, b in words)}",
+             ""]
     text += bit_sources(words, lo_start)
     return "\n".join(text) + "\n"
 
 
-def deck_text(name, lo_start, samples=SAMPLES):
+def deck_text(name, lo_start, samples=SAMPLES, radius=RADIUS, phase=0.0, upper=True):
     """Word sources for the co-simulated decoder, which registers a word on
     CLK_D's rising edge, so each word changes on the falling edge before."""
-    words = tone_words(samples=samples)
+    words = tone_words(radius, samples, phase, upper)
     start = lo_start + (CLK_D_FALL - 4) * TLO
     text = [f"* {name}  Word sources of a tone at LO/{4 * samples}",
             f"* Written by python3 -m ashmap.stimulus with the LO starting at {lo_start * 1e6:g} us;",
-            "* edit that module, not this file.",
-            f"* Words (I+Q, Q-I) per data period: {', '.join(f'({a},{b})' for a, b in words)}",
-            ""]
+            "* edit that module, not this file."]
+    text += tone_note(radius, phase, upper)
+    text += [f"* Words (I+Q, Q-I) per data period: {', '.join(f'({a},{b})' for a, b in words)}",
+             ""]
     text += pwl_sources(words, "a", 0, start)
     text += pwl_sources(words, "b", 1, start)
     return "\n".join(text) + "\n"
@@ -125,9 +140,14 @@ def main(argv=None):
     parser.add_argument("--lo-start-us", type=float, default=0.0)
     parser.add_argument("--bits", action="store_true", help="decoded bits in place of words")
     parser.add_argument("--samples", type=int, default=SAMPLES, help="words a tone period")
+    parser.add_argument("--radius", type=int, default=RADIUS)
+    parser.add_argument("--phase-deg", type=float, default=0.0, help="offset added to every sample's phase")
+    parser.add_argument("--lower", action="store_true", help="Q = -sin in place of Q = sin")
     args = parser.parse_args(argv)
     writer = bits_text if args.bits else deck_text
-    args.output.write_text(writer(args.output.name, args.lo_start_us * 1e-6, args.samples))
+    text = writer(args.output.name, args.lo_start_us * 1e-6, args.samples,
+                  args.radius, math.radians(args.phase_deg), not args.lower)
+    args.output.write_text(text)
     return 0
 
 
