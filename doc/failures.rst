@@ -343,6 +343,12 @@ the image bench.
      - The row is met at 3.9207. Longer range mirror units did not help
        (section 2.1).
 
+   * - `make all` in a clone whose path held the word "mirror" failed
+       with "netlist of ashmap_binary failed: xschem errors".
+     - The netlist rule's error filter matched "rror" in the schematic
+       paths that xschem prints.
+     - The filter matches the whole word (Error, error or ERROR).
+
 2.6 Crossed corners
 -------------------
 
@@ -946,7 +952,31 @@ value given where the row says so. The extracted-core figures come from
        (4.005 before): the units' drains now sit at h, about 0.9 V in the low
        range and lower in the high range, against the master stack's 0.5 V,
        and the units' output conductance turns that into a gain that
-       differs between the ranges. The 3-sigma row holds, with about 0.006
-       to spare at ss_cold and tt. A zero bit that steers the first half to
+       differs between the ranges. In the sign-off of revision d83830e the
+       3-sigma row held with 0.001 to spare at tt (3.9212) and 0.006 at
+       ss_cold, image_wanted read at most 0.228 dB (ss_cold, low range),
+       the image at most -53.2 dBc, main_typical 0.154 dB and power
+       44.15 mW. A zero bit that steers the first half to
        P and the second to N, instead of splitting both, would remove the
        split altogether; it changes the cell logic and was not made.
+   * - Over tones other than the image bench's own, both lower-sideband
+       tones (I = cos, Q = -sin) lost more than any upper one in the low
+       range at tt: radius 43 read 0.336 dB and radius 10 at 33.75 degrees
+       0.244 dB below what the static full scale gives, beyond the 0.25 dB
+       that image_wanted holds, against 0.005 to 0.033 dB for four upper
+       tones (radius 43 at 0 and 22.5 degrees, 30 at 11.25, 20 at 0). In
+       the high range the three tones run read 0.012 to 0.033 dB.
+     - The array's differential output capacitance (282 fF in the low range
+       at tt, from a small-signal run of the static array at code 12) sits
+       across the balun's tank. Off resonance the tank's phase turns it into
+       a gain of about 0.16 dB at LO - fm, where an upper tone's wanted
+       sideband lies, and a loss of about 0.17 dB at LO + fm, which accounts
+       for 0.33 dB of the 0.37 dB between the two directions at radius 43.
+       With that share taken out, the array itself loses 0.08 to 0.17 dB on
+       every tone. The runs are copies of the image bench at tt made by
+       `python3 -m ashmap.tones`, of revision 7cbc32e (VCASA without its
+       capacitor, quad switches of 0.15 um); the final revision was not run
+       over these tones.
+     - Open. A lower tone must be run beside the bench's own, and the
+       array's own loss in the low range or its output capacitance must come
+       down, before every tone meets 0.25 dB.

@@ -40,14 +40,10 @@ where CLK_D's edges fall.
 ## Results
 
 The table comes from one whole sign-off, run by `bash .ci/run` on a clean
-clone of revision 44548f8 with an empty HOME. ashmap_core ended in `SIGNOFF
-PASS` (DRC, LVS, extraction, the core's own row and the layout fault).
-ashmapbias ended in `SIGNOFF OPEN`: it met 36 of the 37 rows of its spec
-check, its lock and its three planted faults, and missed main_typical at tt
-by 0.029 dB, which stands in signoff/pending with its figure. Earlier runs
-of revisions df436b8 and 8eeda8a printed every figure of the table
-unchanged but the model's three rows, which the model of revision 44548f8
-(block decks in both ranges, each word's edges and the pins' load) moved. Every bench that holds ashmap_core simulates its
+clone of revision d83830e with an empty HOME. ashmap_core ended in `SIGNOFF
+PASS` (DRC, LVS, extraction, the core's own row and the layout fault), and so
+did ashmapbias: every row of its spec check at every corner, its lock and its
+three planted faults. Every bench that holds ashmap_core simulates its
 extracted layout (capacitance only) with every other block from its
 schematic; the clocks, start-up and reference-loop benches hold no part of
 the core. Each cell gives tt, ss_cold and ff_hot in that order. Where a row
@@ -61,46 +57,47 @@ at tt only.
 
 | Row | Limit | tt / ss_cold / ff_hot | Simulated | Status |
 |---|---|---|---|---|
-| fs_low (mA) | at least 0.97, at most 1.03 | 0.9930 to 0.9935 / 1.006 to 1.006 / 1.000 to 1.001 | extracted core | met |
-| fs_high (mA) | at least 3.88, at most 4.12 | 3.975 to 3.977 / 4.019 to 4.022 / 4.013 to 4.015 | extracted core | met |
-| drift (%) | at most 8 | 1.471 / 2.159 / 1.243 | extracted core | met |
-| range_ratio | at least 3.92, at most 4.08 | 4.003 / 4.002 / 4.020 | extracted core | met |
-| range_ratio_mismatch | at least 3.92, at most 4.08 | 3.949 to 4.053 / 3.928 to 4.073 / 3.978 to 4.056 | extracted core | met |
-| cmp_error (% of unit) | at most 0.5 | 0.1695 / 0.1423 / 0.1124 | extracted core | met |
-| cmp_error_mismatch (% of unit) | at most 0.5 | 0.05761 to 0.1858 | extracted core | met |
-| fund_ratio (dB) | at least 2.51, at most 3.51 | 2.855, 2.942 (code 12) / 2.864, 2.934 (code 23) / 2.830, 2.948 (code 4) | extracted core | met |
-| image (dBc) | at most -40 | -58.00, -60.83 (code 12) / -59.29, -59.20 (code 23) / -51.16, -56.86 (code 4) | extracted core | met |
-| power (mW) | at most 58 | 45.09 (code 12) | extracted core | met |
-| main_typical (dB) | at most 0.5 | 0.5288 | extracted core | missed, in signoff/pending |
-| main_corners (dB) | at most 1 | 0.5288 / 0.1968 / 0.6651 | extracted core | met |
+| fs_low (mA) | at least 0.97, at most 1.03 | 1.008 to 1.008 / 1.012 to 1.013 / 1.010 to 1.011 | extracted core | met |
+| fs_high (mA) | at least 3.88, at most 4.12 | 3.989 to 3.992 / 3.951 to 3.955 / 4.009 to 4.011 | extracted core | met |
+| drift (%) | at most 8 | 1.056 / 1.659 / 0.7840 | extracted core | met |
+| range_ratio | at least 3.92, at most 4.08 | 3.958 / 3.972 / 3.975 | extracted core | met |
+| range_ratio_mismatch | at least 3.92, at most 4.08 | 3.938 to 3.982 / 3.946 to 4.005 / 3.959 to 3.994 | extracted core | met |
+| cmp_error (% of unit) | at most 0.5 | 0.1693 / 0.1773 / 0.1119 | extracted core | met |
+| cmp_error_mismatch (% of unit) | at most 0.5 | 0.06660 to 0.1929 | extracted core | met |
+| fund_ratio (dB) | at least 2.51, at most 3.51 | 2.921, 2.929 (code 12) / 2.851, 2.886 (code 21/22) / 2.848, 2.930 (code 4) | extracted core | met |
+| image (dBc) | at most -40 | -53.50, -65.43 (code 12) / -53.21, -56.52 (code 21/22) / -62.55, -66.61 (code 4) | extracted core | met |
+| power (mW) | at most 58 | 44.15 (code 12) | extracted core | met |
+| main_typical (dB) | at most 0.5 | 0.1544 | extracted core | met |
+| main_corners (dB) | at most 1 | 0.1544 / 0.1867 / 0.08577 | extracted core | met |
 | startup (us) | at most 5 | 2.773 / 3.759 / 2.293 | schematic | met |
 | ref_stability (deg) | at least 45 | 64.83 / 60.22 / 69.23 | schematic | met |
-| model_agreement (dB) | at most 0.3 | 0.05467 / 0.04994 / 0.1150 | model | met |
-| im3 (dBc) | at most -50 | -57.97 / -57.92 / -57.99 | model | met (stretch) |
-| image_mismatch (dBc) | at most -45 | -55.57 / -55.76 / -57.06 | model | met (stretch) |
+| model_agreement (dB) | at most 0.3 | 0.1937 / 0.1799 / 0.03894 | model | met |
+| im3 (dBc) | at most -50 | -58.04 / -57.97 / -58.07 | model | met (stretch) |
+| image_mismatch (dBc) | at most -45 | -56.70 / -55.17 / -58.26 | model | met (stretch) |
 | logic_bench | at most 0 | 0 | Icarus | met |
 | logic_reset | at most 0 | 0 | Icarus | met |
 | flow_violations | at most 0 | 0 | routed logic | met |
 | flow_setup_slack (ns) | at least 0 | 0.1032 | routed logic | met |
 | flow_hold_slack (ns) | at least 0 | 0.09740 | routed logic | met |
-| image_wanted (dB) | at most 1 | 0.3267, 0.09407 (code 12) / 0.1076, 0.08542 (code 23) / 0.5184, 0.1916 (code 4) | extracted core | met |
+| image_wanted (dB) | at most 0.25 | 0.1594, 0.008083 (code 12) / 0.2280, 0.06918 (code 21/22) / 0.1234, 0.005040 (code 4) | extracted core | met |
+| range_ratio_3sigma | at least 3.92, at most 4.08 | 3.921 to 3.996 / 3.926 to 4.021 / 3.948 to 4.002 (mean -3 and +3 sigma) | extracted core | met |
 | whole_done | at least 1 | 1 / 1 / 1 | extracted core | met |
 | whole_sat | at most 0 | 0 / 0 / 0 | extracted core | met |
 | clock_quarter (ps) | at most 5 | 0.0008043 to 0.003444 / 0.001091 to 0.01313 / 0.0004685 to 0.002406 | schematic | met |
 | data_instant_early (ps) | at least 100 | 179.6 to 179.7 / 275.5 to 275.5 / 134.2 to 134.2 | schematic | met |
 | data_instant_late (ps) | at most 476 | 192.8 to 193.1 / 295.7 to 295.9 / 153.1 to 153.2 | schematic | met |
 | decoder_setup (ps) | at least 0 | 4683 to 4983 / 4706 to 5005 / 4671 to 4971 | schematic | met |
-| span_margin (LSB) | at least 0.5 | 9.325 to 15.11 / 2.107 to 12.30 / 1.906 to 6.930 | extracted core | met |
+| span_margin (LSB) | at least 0.5 | 8.624 to 14.95 / 4.139 to 13.52 / 1.604 to 6.748 | extracted core | met |
 | supply (V) | at most 1.98 | 1.800 / 1.620 / 1.980 | extracted core | met |
-| cmp_high (% of unit) | at most 0.5 | 0.1048 / 0.1525 / 0.1019 | extracted core | met |
-| s_max (V) | at most 1.4 | 1.121 / 1.037 / 1.176 | extracted core | met |
-| s_trip (V) | at most 0.4 | 0.2290 / 0.2275 / 0.2111 | extracted core | met |
-| cmp_s_max (V) | at most 1.4 | 1.093 / 1.016 / 1.176 | extracted core | met |
-| cmp_s_trip (V) | at most 0.4 | 0.1797 / 0.1903 / 0.1745 | extracted core | met |
-| cmp_high_s_max (V) | at most 1.4 | 1.130 / 1.056 / 1.203 | extracted core | met |
-| cmp_high_s_trip (V) | at most 0.4 | 0.2351 / 0.2485 / 0.2102 | extracted core | met |
+| cmp_high (% of unit) | at most 0.5 | 0.1049 / 0.1530 / 0.1015 | extracted core | met |
+| s_max (V) | at most 1.4 | 1.119 / 1.025 / 1.190 | extracted core | met |
+| s_trip (V) | at most 0.4 | 0.2243 / 0.2208 / 0.2104 | extracted core | met |
+| cmp_s_max (V) | at most 1.4 | 1.097 / 1.015 / 1.181 | extracted core | met |
+| cmp_s_trip (V) | at most 0.4 | 0.1819 / 0.1896 / 0.1782 | extracted core | met |
+| cmp_high_s_max (V) | at most 1.4 | 1.124 / 1.049 / 1.201 | extracted core | met |
+| cmp_high_s_trip (V) | at most 0.4 | 0.2271 / 0.2444 / 0.1994 | extracted core | met |
 | model_image (dBc) | at most -40 | -67.98 / -71.15 / -66.62 | model | met |
-| core_range_ratio | at least 3.92, at most 4.08 | 4.005 / 4.000 / 4.013 | extracted core alone | met |
+| core_range_ratio | at least 3.92, at most 4.08 | 3.959 / 3.970 / 3.969 | extracted core alone | met |
 
 The rows from image_wanted down are the project's own, judged like the locked
 rows, and core_range_ratio is the drawn core's own row, judged in its analog
@@ -114,11 +111,18 @@ trip level, through every step of the trim bench's search and of the
 comparator benches' trials, where IREF_EXT comes from a PMOS cascode mirror
 whose compliance ends at 1.4 V.
 
-main_typical is a genuine miss, not the solver's: the whole bench read
-0.4908 dB at tt on revision 6a8dd4b and 0.5288 dB here, at the same trim
-code and bias, and at tighter tolerances both comparators read 0.513 dB
-(section 2.8 of the design failures). The RF path loses about 0.43 dB
-against the static full scale, which leaves no margin at tt.
+main_typical read 0.154 dB at tt, 0.35 dB inside its bound. The trim's
+resolution is half a code, about 1 % of the full scale, so a trim that lands
+anywhere in it moves the row by at most 0.04 dB. The image bench measures the
+RF path apart from the trim's landing, against the same run's static full
+scale: its wanted sideband lay within 0.23 dB of it at every corner in both
+ranges (image_wanted), and above it in the low range, where the balun's tank,
+pulled by the array's own output capacitance (about 0.28 pF), gains about
+0.16 dB at the wanted sideband of the bench's tone. A tone of the other
+direction loses that much instead (section 2.13 of the design failures).
+range_ratio_3sigma holds with 0.001 to spare at tt, where the nominal ratio
+is 3.958: the units' drains sit higher in the low range than in the high one
+since the array's switches work in saturation.
 
 The datasheet (doc/datasheet.rst) gives every figure with its
 source, the spread before trim, the mismatch statistics, the power split and
@@ -182,56 +186,47 @@ and the `flow` bench reports its violations and worst slacks.
 
 `.ci/run` lets no more sign-off runs share the machine than its free memory
 holds with 2 GB to spare, counting each run at 2.9 GB, above the largest
-peak that any run prints (2,732 MB, the whole bench). On this machine of 8
+peak that any run prints (2,733 MB, the whole bench). On this machine of 8
 cores and 23.5 GB that is seven runs at once. The whole `.ci/run` of
-revision 44548f8 took 88 minutes; its sign-off of ashmapbias took 84
-minutes, 506 CPU minutes of user time and 564 minutes by its runs' elapsed
-times, with at most 18.9 GB of memory in use and its slowest run, an image
-run at ss_cold, at 24.0 minutes. That is over the plan's 200 CPU minutes and
-its 20 minutes a run, so ci_time stands in signoff/pending. The run before
-it, of revision 8eeda8a, whose decks differ only in the model bench (and in
-how bits.sp writes the same reset code), took 53
-minutes and 341 CPU minutes: every bench ran 1.5 to 1.9 times as long in the
-later run (cmp 146 against 75 minutes), for reasons of the machine that were
-not traced, and the model bench took 48.5 against 32.6 minutes, about what
-that factor gives. The table gives each bench's runs in the run of 44548f8
-by their elapsed times, with the peak program size that ngspice's `rusage`
-printed in each run. It is written by
+revision d83830e took 77 minutes; its sign-off of ashmapbias took 74
+minutes and 472 CPU minutes of user time, with at most 22.2 GB of memory in
+use and its slowest run, an image run, at 20.4 minutes. That is over the
+plan's 200 CPU minutes and its 20 minutes a run, so ci_time stands in
+signoff/pending. The table gives each bench's runs in that run by their
+elapsed times, with the peak program size that ngspice's `rusage` printed in
+each run. It is written by
 `python3 -m ashmap.runtime build/signoff/ashmapbias/spec`, which reads each
 run's own folder; the model bench's orthogonal runs, in its range folders,
 hold about 2.6 GB.
 
 | Bench | Runs | All runs (min) | Slowest run (min) | Peak memory a run (MB) | Plan (min) |
 |---|---|---|---|---|---|
-| cmp | 33 | 146.1 | 5.1 | 695 | 21 (with cmp_high) |
-| image | 6 | 123.6 | 24.0 | 2613 | 57 |
-| fund | 6 | 82.3 | 17.5 | 2612 | 24 |
-| whole | 3 | 51.3 | 18.3 | 2732 | 30 |
-| model | 3 | 48.5 | 18.0 | about 2600 (its orthogonal runs) | 9 (with model_hold) |
-| ratio | 93 | 37.6 | 0.7 | 631 | 12 |
-| trim | 3 | 15.8 | 5.6 | 890 | 12 (with drift) |
-| power | 1 | 15.2 | 15.2 | 2612 | 7 |
-| clocks | 9 | 11.1 | 1.3 | 275 | 3 (with startup, refloop and supply) |
-| cmp_high | 3 | 10.5 | 3.7 | 694 | |
-| supply | 3 | 7.4 | 2.6 | 676 | |
-| flow | 1 | 6.5 | 6.5 | not printed | 8 (with logic) |
-| drift | 3 | 3.9 | 1.6 | 631 | |
-| model_hold | 3 | 3.2 | 1.1 | 274 | |
-| startup | 3 | 0.6 | 0.2 | 92 | |
-| logic | 1 | 0.4 | 0.4 | not printed | |
-| refloop | 3 | 0.1 | 0.0 | 105 | |
-| drawn core: DRC, LVS, extraction, core bench, layout fault | 1 configuration | 2.2 (70 s elapsed) | | 497 | 6 |
-| planted faults of the transmit DAC | 3 | 2.4 (144 s elapsed) | | | 11 (with builds and tests) |
-| total | | 569 | | | 200 |
+| cmp | 33 | 116.3 | 4.5 | 696 | 21 (with cmp_high) |
+| image | 6 | 112.2 | 20.4 | 2629 | 57 |
+| fund | 6 | 72.1 | 13.9 | 2629 | 24 |
+| whole | 3 | 47.2 | 16.5 | 2733 | 30 |
+| model | 3 | 45.5 | 15.8 | about 2600 (its orthogonal runs) | 9 (with model_hold) |
+| ratio | 93 | 27.0 | 0.5 | 636 | 12 |
+| power | 1 | 15.2 | 15.2 | 2629 | 7 |
+| clocks | 9 | 12.2 | 1.8 | 275 | 3 (with startup, refloop and supply) |
+| trim | 3 | 11.9 | 4.1 | 891 | 12 (with drift) |
+| cmp_high | 3 | 9.6 | 3.5 | 696 |  |
+| supply | 3 | 6.0 | 2.1 | 669 |  |
+| flow | 1 | 4.9 | 4.9 | not printed | 8 (with logic) |
+| model_hold | 3 | 3.8 | 1.4 | 274 |  |
+| drift | 3 | 3.5 | 1.4 | 632 |  |
+| startup | 3 | 0.4 | 0.2 | 92 |  |
+| logic | 1 | 0.3 | 0.3 | not printed |  |
+| refloop | 3 | 0.1 | 0.0 | 105 |  |
+| drawn core: DRC, LVS, extraction, core bench, layout fault | 1 configuration | 2.1 (66 s elapsed) |  | 497 | 6 |
+| planted faults of the transmit DAC | 3 | 2.3 (140 s elapsed) |  |  | 11 (with builds and tests) |
+| total | | 488.4 (benches) | | | 200 |
 
 Each RF run holds 2.6 to 2.7 GB, because the kit's models expand the 3,417
 MOS devices of an RF deck to about 571,000 lines, and its time goes mostly
 to device evaluation, of which the cell logic holds about 2,700 devices. An
 RF run's trim search by operating points takes about a third of it (190 s
-of an ff_hot fund run's 571 s of analysis). The run of 8eeda8a took about
-60 CPU minutes less than the 405 that revision 6a8dd4b took, though the RF
-benches now search their own trim code and the comparator carries its
-clamps; the run of 44548f8 took more, at the machine's slower pace. Section 2.11 of the design failures
+of an ff_hot fund run's 571 s of analysis). Section 2.11 of the design failures
 records what was measured to cut the time and what was kept.
 
 ## Commands
