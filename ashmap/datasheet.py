@@ -372,6 +372,11 @@ def write(run, core_run, sweeps_path, revision, output, records_run="the same si
                 f"In the high range, with its own edges and load, the image over the same {len(high)} draws lies "
                 f"between {number(min(high))} and {number(max(high))} dBc (mean {number(statistics.mean(high))} "
                 f"dBc).", 79) + "\n"
+        long_text += ("\nThe long records come from `make model-records`, on the parameters that the\n"
+                      f"model bench took in {records_run}.\n\n"
+                      ".. image:: datasheet_tone.png\n\n"
+                      ".. image:: datasheet_two_tone.png\n\n"
+                      ".. image:: datasheet_fund_code.png\n")
     else:
         long_text = "The long model records were not made for this datasheet.\n"
 

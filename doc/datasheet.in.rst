@@ -276,15 +276,6 @@ bench prints is mostly the transient's own error at reltol 1e-3; at 1e-4 it
 lies 5 to 7 dB lower.
 
 {long_text}
-The long records come from `make model-records`, on the parameters that the
-model bench took in {records_run}.
-
-.. image:: datasheet_tone.png
-
-.. image:: datasheet_two_tone.png
-
-.. image:: datasheet_fund_code.png
-
 12. Temperature
 ===============
 

@@ -1,4 +1,4 @@
-.. Written by python3 -m ashmap.datasheet (make datasheet) from the sign-off run of revision 44548f8; edit doc/datasheet.in.rst or that module, not this file.
+.. Written by python3 -m ashmap.datasheet (make datasheet) from the sign-off run of revision d83830e; edit doc/datasheet.in.rst or that module, not this file.
 
 ========================================
 ashmapbias IQ-mapping transmit DAC
@@ -23,8 +23,12 @@ StrongARM comparator compares an 8-unit replica with IREF_EXT on node S. Each
 cell's source is split in two halves whose data change a quarter LO period
 apart, which nulls the hold image of four-period words. Each half has its own
 cascode pair, its own keep-alive current and four identical switch drivers.
+The array's cascodes take VCASA, one low-VT VSG above VDD, so that every
+conducting quad switch stays in saturation and each half's common source
+stays still when the LO steers its current. The replica's cascode keeps VCAS,
+because its drain is the sense node at the comparator's trip level.
 
-The figures below come from the sign-off run of revision 44548f8. The array
+The figures below come from the sign-off run of revision d83830e. The array
 core (ashmap_core) is simulated from its extracted layout, with capacitance
 only, in every bench that holds it. Every other block is simulated from its
 schematic. The model figures come from the real-number SystemVerilog model,
@@ -37,7 +41,7 @@ The diagram shows the current chain, the array and the logic beside it.
 
 ::
 
-    reference --IREF--> trim DAC --IT--> range mirror --IM--> cascode bias --VB,VCAS--> cell array --> OUTP, OUTN
+    reference --IREF--> trim DAC --IT--> range mirror --IM--> cascode bias --VB,VCAS,VCASA--> cell array --> OUTP, OUTN
     (PTAT+CTAT)         (5 bit)          (RANGE)              generator                 word A, word B
                            ^                                                           replica --> S
                            | TRIM[4:0], TRIM_HALF                                          |
@@ -175,73 +179,73 @@ come from Icarus and from the kit's OpenROAD flow.
    * - fs_low (mA)
      - at least 0.97, at most 1.03
      - 
-     - 0.9930 to 0.9935 / 1.006 to 1.006 / 1.000 to 1.001
+     - 1.008 to 1.008 / 1.012 to 1.013 / 1.010 to 1.011
      - 
      - met
    * - fs_high (mA)
      - at least 3.88, at most 4.12
      - 
-     - 3.975 to 3.977 / 4.019 to 4.022 / 4.013 to 4.015
+     - 3.989 to 3.992 / 3.951 to 3.955 / 4.009 to 4.011
      - 
      - met
    * - drift (%)
      - at most 8
      - 
-     - 1.471 / 2.159 / 1.243
+     - 1.056 / 1.659 / 0.7840
      - 
      - met
    * - range_ratio
      - at least 3.92, at most 4.08
      - 
-     - 4.003 / 4.002 / 4.020
+     - 3.958 / 3.972 / 3.975
      - 
      - met
    * - range_ratio_mismatch
      - at least 3.92, at most 4.08
      - 
-     - 3.949 to 4.053 / 3.928 to 4.073 / 3.978 to 4.056
+     - 3.938 to 3.982 / 3.946 to 4.005 / 3.959 to 3.994
      - 
      - met
    * - cmp_error (% of unit)
      - at most 0.5
      - 
-     - 0.1695 / 0.1423 / 0.1124
+     - 0.1693 / 0.1773 / 0.1119
      - 
      - met
    * - cmp_error_mismatch (% of unit)
      - at most 0.5
      - 
-     - 0.05761 to 0.1858
+     - 0.06660 to 0.1929
      - 
      - met
    * - fund_ratio (dB)
      - at least 2.51, at most 3.51
      - 
-     - 2.855 to 2.942 / 2.864 to 2.934 / 2.830 to 2.948
+     - 2.921 to 2.929 / 2.851 to 2.886 / 2.848 to 2.930
      - 
      - met
    * - image (dBc)
      - at most -40
      - 
-     - -60.83 to -58.00 / -59.29 to -59.20 / -56.86 to -51.16
+     - -65.43 to -53.50 / -56.52 to -53.21 / -66.61 to -62.55
      - 
      - met
    * - power (mW)
      - at most 58
      - 
-     - 45.09
+     - 44.15
      - 
      - met
    * - main_typical (dB)
      - at most 0.5
      - 
-     - 0.5288
+     - 0.1544
      - 
-     - missed
+     - met
    * - main_corners (dB)
      - at most 1
      - 
-     - 0.5288 / 0.1968 / 0.6651
+     - 0.1544 / 0.1867 / 0.08577
      - 
      - met
    * - startup (us)
@@ -260,19 +264,19 @@ come from Icarus and from the kit's OpenROAD flow.
      - at most 0.3
      - 
      - 
-     - 0.05467 / 0.04994 / 0.1150
+     - 0.1937 / 0.1799 / 0.03894
      - met
    * - im3 (dBc)
      - at most -50
      - 
      - 
-     - -57.97 / -57.92 / -57.99
+     - -58.04 / -57.97 / -58.07
      - met (stretch)
    * - image_mismatch (dBc)
      - at most -45
      - 
      - 
-     - -55.57 / -55.76 / -57.06
+     - -56.70 / -55.17 / -58.26
      - met (stretch)
    * - logic_bench
      - at most 0
@@ -305,9 +309,15 @@ come from Icarus and from the kit's OpenROAD flow.
      - 
      - met
    * - image_wanted (dB)
-     - at most 1
+     - at most 0.25
      - 
-     - 0.09407 to 0.3267 / 0.08542 to 0.1076 / 0.1916 to 0.5184
+     - 0.008083 to 0.1594 / 0.06918 to 0.2280 / 0.005040 to 0.1234
+     - 
+     - met
+   * - range_ratio_3sigma
+     - at least 3.92, at most 4.08
+     - 
+     - 
      - 
      - met
    * - whole_done
@@ -349,7 +359,7 @@ come from Icarus and from the kit's OpenROAD flow.
    * - span_margin (LSB)
      - at least 0.5
      - 
-     - 9.325 to 15.11 / 2.107 to 12.30 / 1.906 to 6.930
+     - 8.624 to 14.95 / 4.139 to 13.52 / 1.604 to 6.748
      - 
      - met
    * - supply (V)
@@ -361,43 +371,43 @@ come from Icarus and from the kit's OpenROAD flow.
    * - cmp_high (% of unit)
      - at most 0.5
      - 
-     - 0.1048 / 0.1525 / 0.1019
+     - 0.1049 / 0.1530 / 0.1015
      - 
      - met
    * - s_max (V)
      - at most 1.4
      - 
-     - 1.121 / 1.037 / 1.176
+     - 1.119 / 1.025 / 1.190
      - 
      - met
    * - s_trip (V)
      - at most 0.4
      - 
-     - 0.2290 / 0.2275 / 0.2111
+     - 0.2243 / 0.2208 / 0.2104
      - 
      - met
    * - cmp_s_max (V)
      - at most 1.4
      - 
-     - 1.093 / 1.016 / 1.176
+     - 1.097 / 1.015 / 1.181
      - 
      - met
    * - cmp_s_trip (V)
      - at most 0.4
      - 
-     - 0.1797 / 0.1903 / 0.1745
+     - 0.1819 / 0.1896 / 0.1782
      - 
      - met
    * - cmp_high_s_max (V)
      - at most 1.4
      - 
-     - 1.130 / 1.056 / 1.203
+     - 1.124 / 1.049 / 1.201
      - 
      - met
    * - cmp_high_s_trip (V)
      - at most 0.4
      - 
-     - 0.2351 / 0.2485 / 0.2102
+     - 0.2271 / 0.2444 / 0.1994
      - 
      - met
    * - model_image (dBc)
@@ -421,7 +431,7 @@ The drawn core's own row is judged in its analog configuration.
    * - core_range_ratio
      - at least 3.92, at most 4.08
      - 
-     - 4.005 / 4.000 / 4.013
+     - 3.959 / 3.970 / 3.969
      - 
      - met
 
@@ -445,10 +455,10 @@ transient at that code with the half LSB. The codes they ran at are below.
      - 12
      - 12
    * - ss_cold
-     - 23
-     - 23
-     - 23
-     - 23
+     - 22
+     - 21
+     - 22
+     - 21
      - not run
    * - ff_hot
      - 4
@@ -474,40 +484,40 @@ bound. It comes from the ratio bench's 30 mismatch samples at each corner.
      - Greatest
    * - tt, low range (mA)
      - 30
-     - 0.9765
-     - 0.03440
-     - 0.9248
-     - 1.054
+     - 0.9909
+     - 0.03341
+     - 0.9323
+     - 1.069
    * - tt, high range (mA)
      - 30
-     - 3.910
-     - 0.1270
-     - 3.676
-     - 4.193
+     - 3.922
+     - 0.1251
+     - 3.694
+     - 4.217
    * - ss_cold, low range (mA)
      - 30
-     - 0.8226
-     - 0.03227
-     - 0.7662
-     - 0.8925
+     - 0.8394
+     - 0.03269
+     - 0.7815
+     - 0.9152
    * - ss_cold, high range (mA)
      - 30
-     - 3.292
-     - 0.1232
-     - 3.019
-     - 3.543
+     - 3.335
+     - 0.1220
+     - 3.111
+     - 3.619
    * - ff_hot, low range (mA)
      - 30
-     - 1.159
-     - 0.03433
-     - 1.108
-     - 1.239
+     - 1.170
+     - 0.03314
+     - 1.112
+     - 1.250
    * - ff_hot, high range (mA)
      - 30
-     - 4.658
-     - 0.1302
-     - 4.431
-     - 4.963
+     - 4.650
+     - 0.1271
+     - 4.421
+     - 4.960
 
 The trim bench's searches end at the codes below, with the full scale of each
 word after the search (the worse word).
@@ -523,18 +533,18 @@ word after the search (the worse word).
    * - tt
      - 12
      - 12
-     - 0.9930
-     - 3.975
+     - 1.008
+     - 3.989
    * - ss_cold
-     - 23
-     - 23
-     - 1.006
-     - 4.022
+     - 22
+     - 21
+     - 1.013
+     - 3.951
    * - ff_hot
      - 4
      - 4
-     - 1.001
-     - 4.015
+     - 1.011
+     - 4.011
 
 .. image:: datasheet_trim_code.png
 
@@ -555,46 +565,64 @@ below.
      - Greatest
    * - range_ratio_mismatch, tt
      - 
-     - 4.005
-     - 0.02707
-     - 3.949
-     - 4.053
+     - 3.959
+     - 0.01248
+     - 3.938
+     - 3.982
    * - range_ratio_mismatch, ss_cold
      - 
-     - 4.003
-     - 0.03986
-     - 3.928
-     - 4.073
+     - 3.973
+     - 0.01580
+     - 3.946
+     - 4.005
    * - range_ratio_mismatch, ff_hot
      - 
-     - 4.021
-     - 0.01938
-     - 3.978
-     - 4.056
+     - 3.975
+     - 0.008960
+     - 3.959
+     - 3.994
    * - cmp_error_mismatch, tt
      - % of unit
-     - 0.1260
-     - 0.03618
-     - 0.05761
-     - 0.1858
+     - 0.1437
+     - 0.03799
+     - 0.06660
+     - 0.1929
+   * - range_ratio_3sigma, tt
+     - 
+     - 
+     - 
+     - 
+     - 
+   * - range_ratio_3sigma, ss_cold
+     - 
+     - 
+     - 
+     - 
+     - 
+   * - range_ratio_3sigma, ff_hot
+     - 
+     - 
+     - 
+     - 
+     - 
    * - span_margin, tt
      - LSB
-     - 13.03
-     - 1.600
-     - 9.325
-     - 15.11
+     - 12.48
+     - 1.662
+     - 8.624
+     - 14.95
    * - span_margin, ss_cold
      - LSB
-     - 7.467
-     - 2.444
-     - 2.107
-     - 12.30
+     - 8.545
+     - 2.259
+     - 4.139
+     - 13.52
    * - span_margin, ff_hot
      - LSB
-     - 4.677
-     - 1.235
-     - 1.906
-     - 6.930
+     - 4.486
+     - 1.244
+     - 1.604
+     - 6.748
 
 8. Power
 ========
@@ -611,16 +639,16 @@ unit current, and the rest is taken by difference.
      - Power (mW)
      - Source
    * - VDD: reference, trim DAC, master stack, comparator, LO and clock buffers, cell logic
-     - 5.548
+     - 5.980
      - power bench
    * - VDDIO: the 126 array units
-     - 26.67
+     - 26.76
      - trimmed unit current of the trim bench, times 126 units and 3.3 V
    * - VDDIO: keep-alive currents and the cascode bias branch
-     - 12.87
+     - 11.41
      - the rest of VDDIO
    * - total
-     - 45.09
+     - 44.15
      - power bench
 
 9. Start-up and stability
@@ -719,93 +747,93 @@ starts, and takes the worse range.
    * - tt
      - low
      - 12
-     - 16.02
-     - 102.9
-     - 3.641
-     - 451.8
-     - 103.9
-     - 3.182
-     - 484.2
-     - 87.62
-     - 286.8
-     - 1.688
-     - 1.685
-     - 0.01844
+     - 16.27
+     - 65.38
+     - 0
+     - 84.15
+     - 65.38
+     - 0
+     - 84.15
+     - -5.335
+     - 281.8
+     - 1.787
+     - 1.827
+     - 0.1937
    * - tt
      - high
      - 12
-     - 64.15
+     - 64.39
+     - 43.49
+     - 0
+     - 56.54
+     - 43.92
+     - 0
+     - 56.54
+     - 2.274
+     - 285.9
+     - 7.137
+     - 7.127
+     - 0.01171
+   * - ss_cold
+     - low
+     - 22
+     - 16.33
+     - 64.09
+     - 0
+     - 84.15
+     - 63.45
+     - 0
+     - 84.15
+     - -5.684
+     - 288.9
+     - 1.795
+     - 1.832
+     - 0.1799
+   * - ss_cold
+     - high
+     - 21
+     - 63.79
+     - 46.91
+     - 0
+     - 56.54
      - 46.44
-     - 2.689
-     - 253.3
-     - 46.14
-     - 2.978
-     - 243.4
-     - 166.6
-     - 289.3
-     - 7.043
-     - 7.088
-     - 0.05467
-   * - ss_cold
-     - low
-     - 23
-     - 16.23
-     - 62.84
-     - 10.41
-     - 252.4
-     - 62.84
-     - 10.41
-     - 254.9
-     - 61.42
-     - 291.0
-     - 1.737
-     - 1.736
-     - 0.004280
-   * - ss_cold
-     - high
-     - 23
-     - 64.87
-     - 40.00
-     - 3.168
-     - 174.4
-     - 40.59
-     - 2.263
-     - 204.0
-     - 46.62
-     - 291.5
-     - 7.163
-     - 7.204
-     - 0.04994
+     - 0
+     - 56.54
+     - 1.242
+     - 292.8
+     - 7.057
+     - 7.042
+     - 0.01849
    * - ff_hot
      - low
      - 4
-     - 16.14
-     - 118.7
-     - 5.895
-     - 454.1
-     - 119.9
-     - 5.359
-     - 477.3
-     - 90.93
-     - 280.0
-     - 1.664
-     - 1.642
-     - 0.1150
+     - 16.31
+     - 74.68
+     - 0
+     - 102.7
+     - 74.68
+     - 0
+     - 102.7
+     - -3.557
+     - 274.8
+     - 1.783
+     - 1.785
+     - 0.009065
    * - ff_hot
      - high
      - 4
-     - 64.76
-     - 55.19
-     - 3.045
-     - 299.9
-     - 55.19
-     - 3.012
-     - 302.9
-     - 206.0
-     - 284.3
-     - 7.066
-     - 7.079
-     - 0.01584
+     - 64.70
+     - 44.35
+     - 0
+     - 56.54
+     - 44.35
+     - 0
+     - 56.54
+     - 5.323
+     - 279.3
+     - 7.169
+     - 7.137
+     - 0.03894
 
 The model's image and wanted sideband at the image bench's tone are set
 against the image bench's at tt in both ranges by `make model-compare`. The
@@ -814,41 +842,7 @@ transient's own error sets its image (section 2.12 of the design failures):
 the model's image is to lie within 3 dB of the transistors' and its wanted
 sideband within 0.1 dB.
 
-The comparison below comes from the image bench of revision 8eeda8a at tt run
-again at reltol 1e-4 (its decks the same as 44548f8's but for how bits.sp
-writes the same reset code) and the model bench of the sign-off of 44548f8 at
-tt.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Range
-     - Trim code
-     - Image, transistors (dBc)
-     - Image, model (dBc)
-     - Difference (dB)
-     - Wanted, transistors (mA)
-     - Wanted, model (mA)
-     - Difference (dB)
-     - Within 3 dB and 0.1 dB
-   * - low
-     - 12
-     - -63.16
-     - -66.50
-     - -3.337
-     - 1.163
-     - 1.158
-     - -0.03206
-     - missed
-   * - high
-     - 12
-     - -67.48
-     - -65.45
-     - 2.033
-     - 4.759
-     - 4.752
-     - -0.01282
-     - met
+The comparison with the image bench was not made for this datasheet.
 
 What the comparison found is recorded in section 2.12 of the design
 failures. The wanted sideband's loss against the static full scale comes
@@ -860,29 +854,7 @@ agree within the comparison's 0.1 dB. The image that the sign-off's image
 bench prints is mostly the transient's own error at reltol 1e-3; at 1e-4 it
 lies 5 to 7 dB lower.
 
-These records are of the low range. The two-tone record runs without mismatch
-and carries no nonlinearity of the array's own: the model's edges and load are
-linear, and its difference from the rounding floor comes from the load's gain
-across the two tones.
-
-Over 200 mismatch draws the model's image of the LO/32 tone lies between -71.50
-and -52.01 dBc (mean -64.18 dBc). The two-tone record's worst third-order
-product is -57.97 dBc against the weaker tone; the same words on ideal square
-LOs give -57.17 dBc, the floor set by rounding the words. Over 10 draws of the
-static sweep of word A the end-point INL is at most 0.03903 LSB and the DNL at
-most 0.04282 LSB.
-
-In the high range, with its own edges and load, the image over the same 200
-draws lies between -66.43 and -52.23 dBc (mean -62.35 dBc).
-
-The long records come from `make model-records`, on the parameters that the
-model bench took in the same sign-off at tt.
-
-.. image:: datasheet_tone.png
-
-.. image:: datasheet_two_tone.png
-
-.. image:: datasheet_fund_code.png
+The long model records were not made for this datasheet.
 
 12. Temperature
 ===============
@@ -895,6 +867,6 @@ The drift bench trims at 27 C and holds the code at -40 and 125 C.
 ==========
 
 The array core is drawn by one Magic script, is DRC-clean and LVS-matched, and
-measures 230 by 333 um.
+measures 230 by 344 um.
 
 .. image:: ashmap_core_layout.png
