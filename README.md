@@ -124,9 +124,10 @@ range_ratio_3sigma holds with 0.001 to spare at tt, where the nominal ratio
 is 3.958: the units' drains sit higher in the low range than in the high one
 since the array's switches work in saturation.
 
-The datasheet (doc/datasheet.rst) gives every figure with its
-source, the spread before trim, the mismatch statistics, the power split and
-the model's long records.
+The datasheet (doc/datasheet.rst) gives every figure of the same run with its
+source, the spread before trim, the mismatch statistics and the power split.
+The model's long records and its comparison with the image bench were not
+made again on revision d83830e, and the datasheet says so.
 
 ## Layout
 
