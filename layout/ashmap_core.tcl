@@ -67,8 +67,11 @@ proc device {name args} {
 device unit sky130::sky130_fd_pr__nfet_01v8 unit w 12 l 4 nf 2 guard 0 botc 0
 # keep-alive source, 10/2, 5/24 of a half
 device keep sky130::sky130_fd_pr__nfet_01v8 keep w 10 l 2 nf 1 guard 0 topc 0
-# quad switch, 4/0.5 for matching in the zero state
-device quad sky130::sky130_fd_pr__nfet_01v8 quad w 4 l 0.5 nf 1 guard 0 topc 0
+# quad switch, 4/0.5 for matching in the zero state; its contact strips sit
+# 0.14 um beyond the gate's edge
+set quad_length 0.5
+set quad_contact [expr {$quad_length / 2 + 0.14}]
+device quad sky130::sky130_fd_pr__nfet_01v8 quad w 4 l $quad_length nf 1 guard 0 topc 0
 # replica switch, 4/0.15
 device switch sky130::sky130_fd_pr__nfet_01v8 switch w 4 l 0.15 nf 1 guard 0 topc 0
 # cascode, thick oxide 20/0.5
@@ -285,7 +288,7 @@ for {set ci 0} {$ci <= 16} {incr ci} {
 # word A in the first tier and word B in the second. Local u runs towards the
 # array's centre line in the right half, so the two halves are mirror images.
 proc tile {c tier word k half} {
-    global cell tier_base end
+    global cell tier_base end quad_contact
     set xc [column_x [expr {$c + 1}]]
     set s [side $c]
     set b $tier_base($tier)
@@ -297,7 +300,7 @@ proc tile {c tier word k half} {
     for {set i 0} {$i < 4} {incr i} {
         set ui [lindex $u $i]
         set x [expr {$xc + $s * $ui}]
-        set outer [expr {$ui < 0 ? -0.39 : 0.39}]
+        set outer [expr {$ui < 0 ? -$quad_contact : $quad_contact}]
         place $cell(quad) $x [expr {$b + 3.0}]
         set bit [expr {8 * $k + 4 * ($half - 1) + $i}]
         rect metal1 [expr {$x - 0.22}] [expr {$b + 0.765}] [expr {$x + 0.22}] [expr {$b + 0.995}]
