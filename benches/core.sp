@@ -37,12 +37,12 @@ rbal_n   vddio_n vddio 0.1
 * Device under test
 * ------------------------------------------------------------------------------
 * The cascode bias generator, simulated from its schematic, turns IM into VB
-* and VCAS.
+* and VCASA.
 * Word A's seven cells turn on P1 alone, so all 56 units reach OUTP; word B is
 * off. The keep-alive sources add the same current to both legs.
 .include ../build/xschem/ashmap_casbias.spice
-xbias   vdd vddio 0 im vb vcas vcasa ashmap_casbias
-xcore   vdd 0 outp outn vb vcas it im range s
+xbias   vdd vddio 0 im vb vcasa range ashmap_casbias
+xcore   vdd 0 outp outn vb it im range s
 + 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + vcasa ashmap_core

@@ -56,9 +56,9 @@ rbal_n  outn vddio 0.1
 * ------------------------------------------------------------------------------
 xref    vdd 0 iref ref_amp ref_amp ashmap_ref
 xtrim   vdd 0 iref it 0 trim3 trim2 0 0 trim_half ashmap_trimdac
-xbias   vdd vddio 0 im vb vcas vcasa ashmap_casbias
+xbias   vdd vddio 0 im vb vcasa range ashmap_casbias
 xcmp    vdd 0 s s_hold cmp_clk cmp_out ashmap_cmp
-xcore   vdd 0 outp outn vb vcas it im range s
+xcore   vdd 0 outp outn vb it im range s
 + 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on
 + 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on
 + vcasa ashmap_core

@@ -64,9 +64,9 @@ rbal_n   vddio_n vddio 0.1
 * ==============================================================================
 xref    vdd 0 iref ref_amp ref_amp ashmap_ref
 xtrim   vdd 0 iref it trim4 trim3 trim2 trim1 trim0 trim_half ashmap_trimdac
-xbias   vdd vddio 0 im vb vcas vcasa ashmap_casbias
+xbias   vdd vddio 0 im vb vcasa range ashmap_casbias
 xcmp    vdd 0 iref_ext s_hold cmp_clk cmp_out ashmap_cmp
-xcore   vdd 0 outp outn vb vcas it im range iref_ext
+xcore   vdd 0 outp outn vb it im range iref_ext
 + 0 0 na pa 0 0 na pa 0 0 na pa 0 0 na pa 0 0 na pa 0 0 na pa 0 0 na pa 0 0 na pa 0 0 na pa 0 0 na pa 0 0 na pa 0 0 na pa 0 0 na pa 0 0 na pa
 + 0 0 nb pb 0 0 nb pb 0 0 nb pb 0 0 nb pb 0 0 nb pb 0 0 nb pb 0 0 nb pb 0 0 nb pb 0 0 nb pb 0 0 nb pb 0 0 nb pb 0 0 nb pb 0 0 nb pb 0 0 nb pb
 + vcasa ashmap_core

@@ -23,8 +23,13 @@ apart, which nulls the hold image of four-period words. Each half has its own
 cascode pair, its own keep-alive current and four identical switch drivers.
 The array's cascodes take VCASA, one low-VT VSG above VDD, so that every
 conducting quad switch stays in saturation and each half's common source
-stays still when the LO steers its current. The replica's cascode keeps VCAS,
-because its drain is the sense node at the comparator's trip level.
+stays still when the LO steers its current. That common source sits one
+switch VGS below VDD, so the replica's eight units stand in two halves under
+switches of the quad's size, gates on VDD, with their drains on S, and carry
+what a thermometer half's units carry. The bias generator's master stack
+holds its units' drains near 0.45 V through a cascode in the high range and
+bypasses that cascode in the low range, where the array's common source sits
+higher.
 
 The figures below come from the sign-off run of revision {revision}. The array
 core (ashmap_core) is simulated from its extracted layout, with capacitance
@@ -39,8 +44,8 @@ The diagram shows the current chain, the array and the logic beside it.
 
 ::
 
-    reference --IREF--> trim DAC --IT--> range mirror --IM--> cascode bias --VB,VCAS,VCASA--> cell array --> OUTP, OUTN
-    (PTAT+CTAT)         (5 bit)          (RANGE)              generator                 word A, word B
+    reference --IREF--> trim DAC --IT--> range mirror --IM--> cascode bias --VB,VCASA--> cell array --> OUTP, OUTN
+    (PTAT+CTAT)         (5 bit)          (RANGE)              generator            word A, word B
                            ^                                                           replica --> S
                            | TRIM[4:0], TRIM_HALF                                          |
     WORD_A, WORD_B --> logic: SAR trim search, decoders <--CMP_OUT-- StrongARM comparator <--+-- IREF_EXT

@@ -369,3 +369,8 @@ by the work that follows and stay open until their covering test stands.
        A/B runs showed no figure moving beyond its tolerance.
      - the README's table of CPU minutes and peak memory; ci_time in the
        pending list while the sign-off exceeds 200 CPU minutes
+   * - Slow devices at 1.62 V and 125 C left the units below VDSAT, and the
+       replica's stack differed from a half's.
+     - serious
+     - Low-VT 4/0.35 switches, the replica's halves under quad switches.
+     - fs_low_temp, fs_high_temp, range_ratio_temp

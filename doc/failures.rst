@@ -980,3 +980,72 @@ value given where the row says so. The extracted-core figures come from
      - Open. A lower tone must be run beside the bench's own, and the
        array's own loss in the low range or its output capacitance must come
        down, before every tone meets 0.25 dB.
+
+2.14 Headroom of the unit sources and the replica
+-------------------------------------------------
+
+The rows fs_low_temp, fs_high_temp and range_ratio_temp run the trim and
+ratio benches at -40 and 125 C with each corner's process and supply. The
+figures below come from `signoff sim` runs of those benches on the extracted
+core, and the switch studies from operating points of one half, or of the
+static chain on the schematic, over process, supply (1.62, 1.8 and 1.98 V)
+and temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With ss_cold's process and supply at 125 C the trim bench ended at
+       3.831 mA in the high range (-4.2 %) and the range ratio read 3.913.
+       With ff_hot's at -40 C the low range ended at 1.0323 mA (+3.2 %).
+     - Each half's common source h sits one quad switch VGS below VDD. A
+       4/0.5 um switch needs 1.31 V of VGS for a half's 258 uA at 1.62 V
+       and 125 C, which left the units 0.31 V against a VDSAT of 0.33 V,
+       and the high range lost about 4 %. The replica's units sat under
+       one 8/0.15 um switch and a cascode on VCAS, near 0.5 V at every
+       corner, while h ranged from 0.31 to 0.95 V. The units' output
+       conductance (3.5 to 5 % a volt at L = 4 um) turned that into up to
+       2 % between the replica and the array, which the trim cannot see.
+     - The quad switches became low-VT 4/0.35 um (h at least 0.52 V at
+       1.62 V and 125 C in the high range, 0.18 V above VDSAT). The
+       replica's eight units stand in two halves of four, each under a
+       switch of the quad's size with its gate on VDD and its drain on S,
+       so that they follow h, less the switch's triode drop to S at the
+       trip level (at most 0.6 % of current in the schematic study). The
+       replica's cascode went, and with it the core's VCAS pin. The trim
+       bench then ended within 0.994 to 1.009 mA and 3.984 to 4.048 mA at
+       every corner and both temperatures (on low-VT 5/0.35 switches).
+   * - Regular switches of 8/0.5 um held h at 0.51 V or more, but the leg
+       deck's fundamental rose 0.34 dB above the half's static current at
+       ss_cold in the low range.
+     - The switches' gate capacitance couples the LO into the legs.
+     - Not kept.
+   * - Low-VT switches of 5/0.35 um widened the range ratio's sigma at tt
+       from 0.31 to 0.52 % (3.919 to 4.010 over 30 samples, 3-sigma 3.903).
+       On the same switches the image bench's wanted sideband at ss_cold in
+       the low range read 0.253 dB above the static full scale.
+     - A zero bit splits its half between two switches, and a wider switch
+       at a lower overdrive turns its offset into a larger split in the low
+       range. The RF excess follows the trim's landing: with the old
+       switches and the new replica the low range trims to code 21, 2.8 %
+       below the old landing at code 22, and the LO feedthrough, which does
+       not scale with the current, is a larger share of it (0.270 dB
+       against 0.228 dB). Low-VT 4/0.5 and regular 5/0.35 um switches read
+       0.263 and 0.266 dB.
+     - Low-VT 4/0.35 um switches read 0.180 dB. The nominal ratio was
+       raised instead, in the row below.
+   * - The nominal range ratio sat near 3.96 at tt and 3.945 with ff_hot's
+       process and supply at -40 C.
+     - The master stack holds its units' drains near 0.45 V in both
+       ranges, while h sits higher in the low range by the difference of
+       the switch's VGS between a half's two currents (about 0.2 V), so
+       the array gains more from its output conductance in the low range.
+       The master's drains cannot follow h there, because its cascode's
+       drain is VB.
+     - In the low range a 16/0.15 um switch bypasses the master's cascode,
+       and its units' drains rise to VB less the always-on switch's drop.
+       Nominal ratios then read 3.980 to 4.030 over the three corners and
+       both temperatures, and the 3-sigma rows 3.926 to 4.077.

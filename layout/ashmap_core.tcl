@@ -67,17 +67,14 @@ proc device {name args} {
 device unit sky130::sky130_fd_pr__nfet_01v8 unit w 12 l 4 nf 2 guard 0 botc 0
 # keep-alive source, 10/2, 5/24 of a half
 device keep sky130::sky130_fd_pr__nfet_01v8 keep w 10 l 2 nf 1 guard 0 topc 0
-# quad switch, 4/0.5 for matching in the zero state; its contact strips sit
-# 0.14 um beyond the gate's edge
-set quad_length 0.5
+# quad switch, low-VT 4/0.35, also the replica's switch; its contact strips
+# sit 0.14 um beyond the gate's edge
+set quad_width 4.0
+set quad_length 0.35
 set quad_contact [expr {$quad_length / 2 + 0.14}]
-device quad sky130::sky130_fd_pr__nfet_01v8 quad w 4 l $quad_length nf 1 guard 0 topc 0
-# replica switch, 4/0.15
-device switch sky130::sky130_fd_pr__nfet_01v8 switch w 4 l 0.15 nf 1 guard 0 topc 0
+device quad sky130::sky130_fd_pr__nfet_01v8_lvt quad w $quad_width l $quad_length nf 1 guard 0 topc 0
 # cascode, thick oxide 20/0.5
 device cascode sky130::sky130_fd_pr__nfet_g5v0d10v5 cascode w 20 l 0.5 nf 1 guard 0 topc 0
-# replica cascode 40/0.5; its 8/0.15 switch is two quad switches
-device repcascode sky130::sky130_fd_pr__nfet_g5v0d10v5 repcascode w 20 l 0.5 nf 2 guard 0 topc 0
 # range mirror unit, low-VT 88/4 as four fingers of 22
 device mirror sky130::sky130_fd_pr__pfet_01v8_lvt mirror w 22 l 4 nf 4 guard 0 botc 0
 # range switch 4/0.15
@@ -138,6 +135,9 @@ set tier_base(2) [expr {$tier_base(1) + $tier_pitch}]
 set vb_spine -10.0
 set vdd_spine -13.0
 set vcas_spine 216.0
+# quads stand on the tier's base with their diffusion from 1.0 um up, so the
+# gate pads stay below it whatever their width
+set quad_y [expr {1.0 + $quad_width / 2}]
 
 # ------------------------------------------------------------------------------
 # Unit array
@@ -244,8 +244,9 @@ for {set p 0} {$p < 8} {incr p} {
 
             # the first half's tile stands over the left column, the second
             # half's over the right; both replica tracks of the left column
-            # go up to its tile
+            # go up to its tile, the second half's 1 um higher
             set left_top [expr {$half == 1 || $p == 7 ? $tile_y : $y}]
+            if {$p == 7 && $half == 2} { set left_top [expr {$tile_y + 1.0}] }
             set right_top [expr {$half == 2 && $p != 7 ? $tile_y : $y}]
             rect metal3 [expr {$left - 0.2}] [expr {[row_y [expr {[group_low $left_g] + 1}]] - 0.2}] [expr {$left + 0.2}] [expr {$left_top + 0.2}]
             rect metal3 [expr {$right - 0.2}] [expr {[row_y [expr {[group_low $right_g] + 1}]] - 0.2}] [expr {$right + 0.2}] [expr {$right_top + 0.2}]
@@ -288,7 +289,7 @@ for {set ci 0} {$ci <= 16} {incr ci} {
 # word A in the first tier and word B in the second. Local u runs towards the
 # array's centre line in the right half, so the two halves are mirror images.
 proc tile {c tier word k half} {
-    global cell tier_base end quad_contact
+    global cell tier_base end quad_contact quad_y
     set xc [column_x [expr {$c + 1}]]
     set s [side $c]
     set b $tier_base($tier)
@@ -301,7 +302,7 @@ proc tile {c tier word k half} {
         set ui [lindex $u $i]
         set x [expr {$xc + $s * $ui}]
         set outer [expr {$ui < 0 ? -$quad_contact : $quad_contact}]
-        place $cell(quad) $x [expr {$b + 3.0}]
+        place $cell(quad) $x [expr {$b + $quad_y}]
         set bit [expr {8 * $k + 4 * ($half - 1) + $i}]
         rect metal1 [expr {$x - 0.22}] [expr {$b + 0.765}] [expr {$x + 0.22}] [expr {$b + 0.995}]
         pin G${word}\[$bit\] metal1 $x [expr {$b + 0.88}] 0.2
@@ -349,54 +350,37 @@ for {set p 0} {$p < 7} {incr p} {
     tile [expr {15 - $p}] 2 B $p 2
 }
 
-# replica: two switches with their gates on VDD, cascode with its drain on S
+# replica: one quad switch for each half, gates on VDD, drains joined on S
 set xc [column_x 8]
 set b $tier_base(1)
-place $cell(switch) [expr {$xc + 1.0}] [expr {$b + 3.0}]
-place $cell(switch) [expr {$xc + 2.6}] [expr {$b + 3.0}]
-via1 [expr {$xc + 0.78}] [expr {$b + 2.2}]
-via1 [expr {$xc + 2.82}] [expr {$b + 2.2}]
-rect metal2 [expr {$xc - 2.8}] [expr {$b + 2.04}] [expr {$xc + 2.98}] [expr {$b + 2.36}]
-via2 [track_x 7 0] [expr {$b + 2.2}]
-via2 [track_x 7 1] [expr {$b + 2.2}]
-via1 [expr {$xc + 1.22}] [expr {$b + 4.2}]
-via1 [expr {$xc + 2.38}] [expr {$b + 4.2}]
-rect metal2 [expr {$xc + 1.06}] [expr {$b + 4.04}] [expr {$xc + 2.54}] [expr {$b + 4.36}]
-rect metal2 [expr {$xc + 1.64}] [expr {$b + 4.04}] [expr {$xc + 1.96}] [expr {$b + 23.16}]
-place $cell(repcascode) $xc [expr {$b + 32.0}]
-rect metal2 [expr {$xc - 0.95}] [expr {$b + 22.84}] [expr {$xc + 1.96}] [expr {$b + 23.16}]
-via1 [expr {$xc - 0.79}] [expr {$b + 23.0}]
-via1 [expr {$xc + 0.79}] [expr {$b + 23.0}]
-pin S metal1 $xc [expr {$b + 32.0}]
-rect metal1 [expr {$xc + 0.6}] [expr {$b + 0.2}] [expr {$xc + 3.0}] [expr {$b + 0.995}]
-via1 [expr {$xc + 1.8}] [expr {$b + 0.4}]
-rect metal2 $vdd_spine [expr {$b + 0.24}] [expr {$xc + 1.96}] [expr {$b + 0.56}]
+set y_s [expr {$b + 4.5}]
+foreach k {1 2} x [list [expr {$xc + 1.0}] [expr {$xc + 3.0}]] rd_y [list [expr {$b + 2.2}] [expr {$b + 3.2}]] track [list [track_x 7 0] [track_x 7 1]] {
+    place $cell(quad) $x [expr {$b + $quad_y}]
+    set source [expr {$x - $quad_contact}]
+    set drain [expr {$x + $quad_contact}]
+    rect metal2 [expr {$track - 0.2}] [expr {$rd_y - 0.16}] [expr {$source + 0.16}] [expr {$rd_y + 0.16}]
+    via2 $track $rd_y
+    via1 $source $rd_y
+    via1 $drain $y_s
+}
+rect metal2 [expr {$xc + 1.0 + $quad_contact - 0.16}] [expr {$y_s - 0.16}] [expr {$xc + 3.0 + $quad_contact + 0.16}] [expr {$y_s + 0.16}]
+pin S metal2 [expr {$xc + 2.3}] $y_s
+rect metal1 [expr {$xc + 0.6}] [expr {$b + 0.2}] [expr {$xc + 3.4}] [expr {$b + 0.995}]
+via1 [expr {$xc + 2.0}] [expr {$b + 0.4}]
+rect metal2 $vdd_spine [expr {$b + 0.24}] [expr {$xc + 2.16}] [expr {$b + 0.56}]
 
 # gate lines of each tier: VB for the keep-alives, VCASA for the array's
-# cascodes. The first tier's line is cut around the replica, whose cascode
-# keeps VCAS, and its left part reaches the spine through the second tier.
+# cascodes
 set vcasa_left -7.0
-set replica_left [expr {[column_x 8] - 4.8}]
-set replica_right [expr {[column_x 8] + 4.8}]
 foreach tier {1 2} {
     set b $tier_base($tier)
     rect metal1 [expr {$vb_spine - 0.4}] [expr {$b + 6.55}] [expr {[column_x 16] + 6.5}] [expr {$b + 7.0}]
+    rect metal1 $vcasa_left [expr {$b + 21.45}] [expr {$vcas_spine + 0.4}] [expr {$b + 22.0}]
 }
-set b $tier_base(1)
-rect metal1 $vcasa_left [expr {$b + 21.45}] [expr {$replica_left - 2.4}] [expr {$b + 22.0}]
-rect metal1 $replica_left [expr {$b + 21.45}] $replica_right [expr {$b + 22.0}]
-rect metal1 [expr {$replica_right + 2.4}] [expr {$b + 21.45}] [expr {$vcas_spine + 0.4}] [expr {$b + 22.0}]
-set b $tier_base(2)
-rect metal1 $vcasa_left [expr {$b + 21.45}] [expr {$vcas_spine + 0.4}] [expr {$b + 22.0}]
-set x [expr {$vcasa_left + 0.5}]
-rect metal2 [expr {$x - 0.16}] [expr {$tier_base(1) + 21.725}] [expr {$x + 0.16}] [expr {$tier_base(2) + 21.725}]
-via1 $x [expr {$tier_base(1) + 21.725}]
-via1 $x [expr {$tier_base(2) + 21.725}]
 rect metal1 [expr {$vb_spine - 0.4}] [expr {[row_y 1] + 5.9}] [expr {$vb_spine + 0.4}] [expr {$tier_base(2) + 7.0}]
 rect metal1 [expr {$vcas_spine - 0.4}] [expr {$tier_base(1) + 21.45}] [expr {$vcas_spine + 0.4}] [expr {$tier_base(2) + 22.0}]
 pin VB metal1 $vb_spine [expr {[row_y 4] + 2.0}]
 pin VCASA metal1 $vcas_spine [expr {$tier_base(1) + 30.0}]
-pin VCAS metal1 [expr {$replica_left + 0.5}] [expr {$tier_base(1) + 21.725}] 0.3
 
 # output buses: OUTN and OUTP of each tier on metal4, 7 um wide for up to
 # 8 mA, joined on metal5 through via arrays

@@ -12,7 +12,7 @@
 * ------------------------------------------------------------------------------
 xref   VDD VSS iref ref_amp ref_amp ashmap_ref
 xtrim  VDD VSS iref it TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRIM_HALF ashmap_trimdac
-xbias  VDD VDDIO VSS im vb vcas vcasa ashmap_casbias
+xbias  VDD VDDIO VSS im vb vcasa RANGE ashmap_casbias
 xcmp   VDD VSS IREF_EXT S_HOLD CMP_CLK CMP_OUT ashmap_cmp
 
 * ------------------------------------------------------------------------------
@@ -31,7 +31,7 @@ xclk2   LO_Q  CLK_D clk2   VDD VSS ashmap_clkbuf
 * ------------------------------------------------------------------------------
 * Array
 * ------------------------------------------------------------------------------
-xcore VDD VSS OUTP OUTN vb vcas it im RANGE IREF_EXT
+xcore VDD VSS OUTP OUTN vb it im RANGE IREF_EXT
 + ga55 ga54 ga53 ga52 ga51 ga50 ga49 ga48 ga47 ga46 ga45 ga44 ga43 ga42
 + ga41 ga40 ga39 ga38 ga37 ga36 ga35 ga34 ga33 ga32 ga31 ga30 ga29 ga28
 + ga27 ga26 ga25 ga24 ga23 ga22 ga21 ga20 ga19 ga18 ga17 ga16 ga15 ga14

@@ -57,12 +57,12 @@ C {lab_pin.sym} 470 70 0 1 {name=p lab=OUTN}
 C {lab_pin.sym} 430 100 0 0 {name=p lab=VCAS}
 C {lab_pin.sym} 470 130 0 1 {name=p lab=cn4h2}
 C {lab_pin.sym} 470 100 0 1 {name=p lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MQ4H1[3:0] L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 250 0 0 {name=MQ4H1[3:0] L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 220 0 1 {name=p lab=cn4h1,cp4h1,cn4h1,cp4h1}
 C {lab_pin.sym} -20 250 0 0 {name=p lab=G[3:0]}
 C {lab_pin.sym} 20 280 0 1 {name=p lab=h14}
 C {lab_pin.sym} 20 250 0 1 {name=p lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 250 0 0 {name=MQ4H2[3:0] L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 250 0 0 {name=MQ4H2[3:0] L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 220 0 1 {name=p lab=cn4h2,cp4h2,cn4h2,cp4h2}
 C {lab_pin.sym} 280 250 0 0 {name=p lab=G[7:4]}
 C {lab_pin.sym} 320 280 0 1 {name=p lab=h24}
@@ -119,12 +119,12 @@ C {lab_pin.sym} 1470 70 0 1 {name=p lab=OUTN}
 C {lab_pin.sym} 1430 100 0 0 {name=p lab=VCAS}
 C {lab_pin.sym} 1470 130 0 1 {name=p lab=cn2h2}
 C {lab_pin.sym} 1470 100 0 1 {name=p lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 250 0 0 {name=MQ2H1[3:0] L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 250 0 0 {name=MQ2H1[3:0] L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 220 0 1 {name=p lab=cn2h1,cp2h1,cn2h1,cp2h1}
 C {lab_pin.sym} 980 250 0 0 {name=p lab=G[11:8]}
 C {lab_pin.sym} 1020 280 0 1 {name=p lab=h12}
 C {lab_pin.sym} 1020 250 0 1 {name=p lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 250 0 0 {name=MQ2H2[3:0] L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 250 0 0 {name=MQ2H2[3:0] L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 220 0 1 {name=p lab=cn2h2,cp2h2,cn2h2,cp2h2}
 C {lab_pin.sym} 1280 250 0 0 {name=p lab=G[15:12]}
 C {lab_pin.sym} 1320 280 0 1 {name=p lab=h22}
@@ -161,7 +161,7 @@ C {lab_pin.sym} 2320 70 0 1 {name=p lab=OUTN}
 C {lab_pin.sym} 2280 100 0 0 {name=p lab=VCAS}
 C {lab_pin.sym} 2320 130 0 1 {name=p lab=cn1}
 C {lab_pin.sym} 2320 100 0 1 {name=p lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 250 0 0 {name=MQ1[3:0] L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 250 0 0 {name=MQ1[3:0] L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 220 0 1 {name=p lab=cn1,cp1,cn1,cp1}
 C {lab_pin.sym} 1980 250 0 0 {name=p lab=G[19:16]}
 C {lab_pin.sym} 2020 280 0 1 {name=p lab=h1}
@@ -171,7 +171,7 @@ C {lab_pin.sym} 2020 370 0 1 {name=p lab=h1}
 C {lab_pin.sym} 1980 400 0 0 {name=p lab=VB}
 C {lab_pin.sym} 2020 430 0 1 {name=p lab=VSS}
 C {lab_pin.sym} 2020 400 0 1 {name=p lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 250 0 0 {name=MQD[3:0] L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 250 0 0 {name=MQD[3:0] L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2320 220 0 1 {name=p lab=VSS}
 C {lab_pin.sym} 2280 250 0 0 {name=p lab=G[23:20]}
 C {lab_pin.sym} 2320 280 0 1 {name=p lab=VSS}

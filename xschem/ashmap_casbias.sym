@@ -26,11 +26,11 @@ T {IM} -115 54 0 0 0.2 0.2 {}
 B 5 -142.5 77.5 -137.5 82.5 {name=VB dir=out}
 L 4 -140 80 -120 80 {}
 T {VB} -115 74 0 0 0.2 0.2 {}
-B 5 -142.5 97.5 -137.5 102.5 {name=VCAS dir=out}
+B 5 -142.5 97.5 -137.5 102.5 {name=VCASA dir=out}
 L 4 -140 100 -120 100 {}
-T {VCAS} -115 94 0 0 0.2 0.2 {}
-B 5 -142.5 117.5 -137.5 122.5 {name=VCASA dir=out}
+T {VCASA} -115 94 0 0 0.2 0.2 {}
+B 5 -142.5 117.5 -137.5 122.5 {name=RANGE dir=in}
 L 4 -140 120 -120 120 {}
-T {VCASA} -115 114 0 0 0.2 0.2 {}
+T {RANGE} -115 114 0 0 0.2 0.2 {}
 T {@symname} -60 150 0 0 0.25 0.25 {}
 T {@name} -60 -40 0 0 0.25 0.25 {}

@@ -64,13 +64,13 @@ XCEXT  S  VSS  sky130_fd_pr__cap_mim_m3_1 W=38 L=38 MF=1
 * ------------------------------------------------------------------------------
 XREF   VDD VSS IREF REF_AMP REF_AMP ashmap_ref
 XTRIM  VDD VSS IREF IT  TRIM4 TRIM3 VDD VSS VSS  VSS  ashmap_trimdac
-XCORE  VDD VSS OUTP OUTN VB VCAS IT IM RANGE S_CORE
+XCORE  VDD VSS OUTP OUTN VB IT IM RANGE S_CORE
 + VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD
 + VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD VSS VSS VDD VDD
 + vcasa ashmap_core
 XROP   VDDIO OUTP  sky130_fd_pr__res_generic_po W=1 L=1
 XRON   VDDIO OUTN  sky130_fd_pr__res_generic_po W=1 L=1
-XCAS   VDD VDDIO VSS IM VB VCAS VCASA  ashmap_casbias
+XCAS   VDD VDDIO VSS IM VB VCASA RANGE ashmap_casbias
 
 * replica current probe
 VSENSE S  S_CORE  0

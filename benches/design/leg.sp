@@ -13,7 +13,7 @@
 .param wcas   = 20
 .param wkeep  = 10
 .param wquad  = 4
-.param lquad  = 0.5
+.param lquad  = 0.35
 .param wdiode = 8
 .param c_h    = 85f
 .param c_cs   = 11.5f
@@ -59,10 +59,10 @@ xu1    h vb 0 0 sky130_fd_pr__nfet_01v8 L=4 W=24 ad=6.96 as=6.96 pd=48.58 ps=48.
 xu2    h vb 0 0 sky130_fd_pr__nfet_01v8 L=4 W=24 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xu3    h vb 0 0 sky130_fd_pr__nfet_01v8 L=4 W=24 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-xq0    cp g0 h 0 sky130_fd_pr__nfet_01v8 L={lquad} W={wquad} ad={wquad*0.29} as={wquad*0.29} pd={2*(wquad+0.29)} ps={2*(wquad+0.29)}
-xq1    cn g1 h 0 sky130_fd_pr__nfet_01v8 L={lquad} W={wquad} ad={wquad*0.29} as={wquad*0.29} pd={2*(wquad+0.29)} ps={2*(wquad+0.29)}
-xq2    cp g2 h 0 sky130_fd_pr__nfet_01v8 L={lquad} W={wquad} ad={wquad*0.29} as={wquad*0.29} pd={2*(wquad+0.29)} ps={2*(wquad+0.29)}
-xq3    cn g3 h 0 sky130_fd_pr__nfet_01v8 L={lquad} W={wquad} ad={wquad*0.29} as={wquad*0.29} pd={2*(wquad+0.29)} ps={2*(wquad+0.29)}
+xq0    cp g0 h 0 sky130_fd_pr__nfet_01v8_lvt L={lquad} W={wquad} ad={wquad*0.29} as={wquad*0.29} pd={2*(wquad+0.29)} ps={2*(wquad+0.29)}
+xq1    cn g1 h 0 sky130_fd_pr__nfet_01v8_lvt L={lquad} W={wquad} ad={wquad*0.29} as={wquad*0.29} pd={2*(wquad+0.29)} ps={2*(wquad+0.29)}
+xq2    cp g2 h 0 sky130_fd_pr__nfet_01v8_lvt L={lquad} W={wquad} ad={wquad*0.29} as={wquad*0.29} pd={2*(wquad+0.29)} ps={2*(wquad+0.29)}
+xq3    cn g3 h 0 sky130_fd_pr__nfet_01v8_lvt L={lquad} W={wquad} ad={wquad*0.29} as={wquad*0.29} pd={2*(wquad+0.29)} ps={2*(wquad+0.29)}
 
 xkp    cp vb 0 0 sky130_fd_pr__nfet_01v8 L=2 W={wkeep} ad={wkeep*0.29} as={wkeep*0.29} pd={2*(wkeep+0.29)} ps={2*(wkeep+0.29)}
 xkn    cn vb 0 0 sky130_fd_pr__nfet_01v8 L=2 W={wkeep} ad={wkeep*0.29} as={wkeep*0.29} pd={2*(wkeep+0.29)} ps={2*(wkeep+0.29)}

@@ -57,8 +57,8 @@ xclk2   lo_q  clk_d clk2   vdd 0 ashmap_clkbuf
 xcell_a a3 as clk1 clk2 lo_a lob_a ga7 ga6 ga5 ga4 ga3 ga2 ga1 ga0 vdd 0 ashmap_cell_logic
 xcell_b b3 bs clk1 clk2 lo_b lob_b gb7 gb6 gb5 gb4 gb3 gb2 gb1 gb0 vdd 0 ashmap_cell_logic
 
-xbias  vdd vddio 0 im vb vcas vcasa ashmap_casbias
-xcore  vdd 0 outp outn vb vcas it im range iref_ext
+xbias  vdd vddio 0 im vb vcasa range ashmap_casbias
+xcore  vdd 0 outp outn vb it im range iref_ext
 + 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on
 + ga7 ga6 ga5 ga4 ga3 ga2 ga1 ga0
 + 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on
@@ -82,7 +82,6 @@ cl_clk2  clk2  0 {60f+19*2*6f}
 cw_outp  outp  0 300f
 cw_outn  outn  0 300f
 cw_vb    vb    0 150f
-cw_vcas  vcas  0 100f
 
 * ==============================================================================
 * Control

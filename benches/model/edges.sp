@@ -80,7 +80,7 @@ vsense_n outn vddio 0
 * ==============================================================================
 xref    vdd 0 iref ref_amp ref_amp ashmap_ref
 xtrim   vdd 0 iref it trim4 trim3 trim2 trim1 trim0 trim_half ashmap_trimdac
-xbias   vdd vddio 0 im vb vcas vcasa ashmap_casbias
+xbias   vdd vddio 0 im vb vcasa range ashmap_casbias
 
 xlo_i   lo_i  vdd   lo_a   vdd 0 ashmap_lobuf
 xlo_ib  lo_ib vdd   lob_a  vdd 0 ashmap_lobuf
@@ -92,7 +92,7 @@ xclk2   lo_q  clk_d clk2   vdd 0 ashmap_clkbuf
 xcell_a bit sign clk1 clk2 lo_a lob_a ga7 ga6 ga5 ga4 ga3 ga2 ga1 ga0 vdd 0 ashmap_cell_logic
 xcell_b bit sign clk1 clk2 lo_b lob_b gb7 gb6 gb5 gb4 gb3 gb2 gb1 gb0 vdd 0 ashmap_cell_logic
 
-xcore  vdd 0 outp outn vb vcas it im range iref_ext
+xcore  vdd 0 outp outn vb it im range iref_ext
 + 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on
 + ga7 ga6 ga5 ga4 ga3 ga2 ga1 ga0
 + 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on

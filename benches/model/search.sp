@@ -56,8 +56,8 @@ xdut    vdd 0 iref_ext s_hold cmp_clk cmp_out search_dut
 
 xref    vdd 0 iref ref_amp ref_amp ashmap_ref
 xtrim   vdd 0 iref it trim4 trim3 trim2 trim1 trim0 trim_half ashmap_trimdac
-xbias   vdd vddio 0 im vb vcas vcasa ashmap_casbias
-xcore   vdd 0 outp outn vb vcas it im range iref_ext
+xbias   vdd vddio 0 im vb vcasa range ashmap_casbias
+xcore   vdd 0 outp outn vb it im range iref_ext
 + 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on 0 0 0 on
 + 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on 0 0 on on
 + vcasa ashmap_core

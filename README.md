@@ -25,7 +25,7 @@ where CLK_D's edges fall.
 ## Block diagram
 
 ```
- ┌─────────┐ IREF ┌─────────┐ IT ┌────────┐ IM ┌─────────┐ VB,VCAS,┌────────────────────────┐ OUTP
+ ┌─────────┐ IREF ┌─────────┐ IT ┌────────┐ IM ┌─────────┐ VB,     ┌────────────────────────┐ OUTP
  │reference├─────►│trim DAC ├───►│ range  ├───►│cascode  ├─VCASA──►│ cell array             ├──────► balun
  │PTAT+CTAT│      │ 5 bit   │    │ mirror │    │bias gen │         │ word A: 7 thermo+3 bin ├──────► (bench)
  └─────────┘      └────▲────┘    └───▲────┘    └─────────┘         │ word B: 7 thermo+3 bin │ OUTN
